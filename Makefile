@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, simulate and sign off CSA-100
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+BUILD    := build
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+# ============================================================================
+# Leaf cells
+# ============================================================================
+# xschem fails at random when many start at once without a private undo
+# store, so each run keeps its undo history in memory.
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(BUILD)/xschem -N $*.spice $<
+	test -s $@
+
+$(BUILD)/xschem $(HOME)/.xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)
