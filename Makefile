@@ -13,7 +13,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists test clean
 
-all: netlists
+all: netlists ctrl
+
+include mk/ctrl.mk
 
 # ============================================================================
 # Leaf cells
@@ -24,7 +26,7 @@ all: netlists
 netlists: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(BUILD)/xschem -N $*.spice $<
 	test -s $@
 

@@ -1,0 +1,64 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+csa_pair.sch   PMOS input pair with split tails
+------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=inn}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=sp}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=sn}
+C {opin.sym} -400 -420 0 0 {name=p7 lab=xp}
+C {opin.sym} -400 -390 0 0 {name=p8 lab=xn}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=ibp}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {10 uA reference, tail density} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {200 uA tail, 200 um2 for matching} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {200 uA tail, 200 um2 for matching} 860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 280 0 1 {name=l13 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 420 220 0 1 {name=l15 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=sp}
+T {gm 3 mS at 200 uA; L 0.25 for headroom} 460 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MN L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 280 0 1 {name=l17 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 780 250 0 0 {name=l18 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 820 220 0 1 {name=l19 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 820 250 0 1 {name=l20 sig_type=std_logic lab=sn}
+T {gm 3 mS at 200 uA; L 0.25 for headroom} 860 210 0 0 0.2 0.2 {}
+C {capa.sym} 400 500 0 0 {name=Cw_sp m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 470 0 1 {name=l21 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 400 530 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {pair well 45 fF and wire} 430 460 0 0 0.2 0.2 {}
+C {capa.sym} 800 500 0 0 {name=Cw_sn m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 470 0 1 {name=l23 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 800 530 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {pair well 45 fF and wire} 830 460 0 0 0.2 0.2 {}
+C {capa.sym} 1200 500 0 0 {name=Cw_xp m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 470 0 1 {name=l25 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1200 530 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {route to csa_tia} 1230 460 0 0 0.2 0.2 {}
+C {capa.sym} 1600 500 0 0 {name=Cw_xn m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 470 0 1 {name=l27 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1600 530 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {route to csa_tia} 1630 460 0 0 0.2 0.2 {}

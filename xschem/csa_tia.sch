@@ -1,0 +1,141 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+csa_tia.sch   Cherry-Hooper transimpedance stage
+------------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=xp}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=xn}
+C {opin.sym} -400 -480 0 0 {name=p5 lab=tp}
+C {opin.sym} -400 -450 0 0 {name=p6 lab=tn}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=ibt}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=vcmc}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MAP L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {M_A: gm 3 mS, V_GS low for the pair} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MAN L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {M_A: gm 3 mS, V_GS low for the pair} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MCP L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {cascode, removes Miller load on xp} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=MCN L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l13 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 420 280 0 1 {name=l15 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {cascode, removes Miller load on xp} 460 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MLP L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 820 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {170 uA load source} 860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MLN L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l21 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 1220 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {170 uA load source} 1260 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=RFP W=2 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 220 0 1 {name=l25 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 800 280 0 1 {name=l26 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 780 250 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {R_F 24.6 kOhm, 2 um wide to match} 830 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=RFN W=2 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 220 0 1 {name=l28 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1200 280 0 1 {name=l29 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1180 250 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {R_F 24.6 kOhm, 2 um wide to match} 1230 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RLP W=2 L=18.75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 470 0 1 {name=l31 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 800 530 0 1 {name=l32 sig_type=std_logic lab=tcm}
+C {lab_pin.sym} 780 500 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {R_L half 3.2 kOhm sets a and K} 830 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RLN W=2 L=18.75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 470 0 1 {name=l34 sig_type=std_logic lab=tcm}
+C {lab_pin.sym} 1200 530 0 1 {name=l35 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1180 500 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {R_L half 3.2 kOhm sets a and K} 1230 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSP L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 530 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {fixed sink 160 uA} 60 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MSN L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l41 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 380 500 0 0 {name=l42 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 530 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 500 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {fixed sink 160 uA} 460 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MQP L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l45 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 750 0 0 {name=l46 sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 20 780 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {I_RF share, 50 uA, steered by csa_cmfb} 60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MQN L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 720 0 1 {name=l49 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 380 750 0 0 {name=l50 sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 420 780 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 750 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {I_RF share, 50 uA, steered by csa_cmfb} 460 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBIAS L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l53 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} -20 1000 0 0 {name=l54 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 20 970 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {10 uA reference} 60 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBN0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1030 0 1 {name=l57 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 380 1000 0 0 {name=l58 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 420 970 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1000 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {10 uA into the sink reference} 460 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MBN1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l61 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 780 1000 0 0 {name=l62 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 820 1030 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1000 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {sink reference, 1/16 of MSP} 860 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MBC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l65 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1180 1000 0 0 {name=l66 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 1220 970 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1000 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {10 uA into the cascode reference} 1260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1250 0 0 {name=MBC1 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 1 {name=l69 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 780 1250 0 0 {name=l70 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 1280 0 1 {name=l71 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 820 1250 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {density of MCP} 860 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MBC2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l73 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1180 1250 0 0 {name=l74 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1220 1280 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1250 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {density of MAP, so V_DS(M_A) = V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
+C {capa.sym} 1600 0 0 0 {name=Cw_tp m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -30 0 1 {name=l77 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1600 30 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {route to csa_sf} 1630 -40 0 0 0.2 0.2 {}
+C {capa.sym} 1600 250 0 0 {name=Cw_tn m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 220 0 1 {name=l79 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1600 280 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {route to csa_sf} 1630 210 0 0 0.2 0.2 {}
