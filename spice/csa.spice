@@ -5,7 +5,7 @@
 * (make ctrl writes build/ctrl/csa_ctrl.spice).
 
 .include csa_core.spice
-.include build/ctrl/csa_ctrl.spice
+.include ../build/ctrl/csa_ctrl.spice
 
 .subckt csa vdd vss inp inn outp outn range_req clk cycle_start rst_n
 + trim20_5 trim20_4 trim20_3 trim20_2 trim20_1 trim20_0

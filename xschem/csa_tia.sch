@@ -61,81 +61,85 @@ C {lab_pin.sym} 1200 220 0 1 {name=l28 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1200 280 0 1 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1180 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {R_F 24.6 kOhm, 2 um wide to match} 1230 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RLP W=2 L=18.75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RLP W=2 L=53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 470 0 1 {name=l31 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 800 530 0 1 {name=l32 sig_type=std_logic lab=tcm}
 C {lab_pin.sym} 780 500 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {R_L half 3.2 kOhm sets a and K} 830 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RLN W=2 L=18.75 model=res_high_po spiceprefix=X mult=1}
+T {R_L half 8.8 kOhm sets a, so K near 0.66} 830 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RLN W=2 L=53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 470 0 1 {name=l34 sig_type=std_logic lab=tcm}
 C {lab_pin.sym} 1200 530 0 1 {name=l35 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1180 500 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {R_L half 3.2 kOhm sets a and K} 1230 460 0 0 0.2 0.2 {}
+T {R_L half 8.8 kOhm sets a, so K near 0.66} 1230 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CX W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1600 470 0 1 {name=l37 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1600 530 0 1 {name=l38 sig_type=std_logic lab=xn}
+T {C_X 0.3 pF differential, f0 near 210 MHz} 1630 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSP L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 530 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 500 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 470 0 1 {name=l39 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 500 0 0 {name=l40 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 530 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 500 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {fixed sink 160 uA} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MSN L=1 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 470 0 1 {name=l41 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 380 500 0 0 {name=l42 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 420 530 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 500 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 470 0 1 {name=l43 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 380 500 0 0 {name=l44 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 420 530 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 500 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {fixed sink 160 uA} 460 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MQP L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l45 sig_type=std_logic lab=xp}
-C {lab_pin.sym} -20 750 0 0 {name=l46 sig_type=std_logic lab=vcmc}
-C {lab_pin.sym} 20 780 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l47 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -20 750 0 0 {name=l48 sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 20 780 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {I_RF share, 50 uA, steered by csa_cmfb} 60 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MQN L=1 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 720 0 1 {name=l49 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 380 750 0 0 {name=l50 sig_type=std_logic lab=vcmc}
-C {lab_pin.sym} 420 780 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 750 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 720 0 1 {name=l51 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 380 750 0 0 {name=l52 sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 420 780 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 750 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {I_RF share, 50 uA, steered by csa_cmfb} 460 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBIAS L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l53 sig_type=std_logic lab=ibt}
-C {lab_pin.sym} -20 1000 0 0 {name=l54 sig_type=std_logic lab=ibt}
-C {lab_pin.sym} 20 970 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=l55 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} -20 1000 0 0 {name=l56 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 20 970 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {10 uA reference} 60 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBN0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1030 0 1 {name=l57 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 380 1000 0 0 {name=l58 sig_type=std_logic lab=ibt}
-C {lab_pin.sym} 420 970 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 1000 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1030 0 1 {name=l59 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 380 1000 0 0 {name=l60 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 420 970 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1000 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {10 uA into the sink reference} 460 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MBN1 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l61 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 780 1000 0 0 {name=l62 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 820 1030 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 1000 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 970 0 1 {name=l63 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 780 1000 0 0 {name=l64 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 820 1030 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1000 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {sink reference, 1/16 of MSP} 860 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MBC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1030 0 1 {name=l65 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 1180 1000 0 0 {name=l66 sig_type=std_logic lab=ibt}
-C {lab_pin.sym} 1220 970 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1000 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1030 0 1 {name=l67 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1180 1000 0 0 {name=l68 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 1220 970 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1000 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {10 uA into the cascode reference} 1260 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1250 0 0 {name=MBC1 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1220 0 1 {name=l69 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 780 1250 0 0 {name=l70 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 820 1280 0 1 {name=l71 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 820 1250 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1220 0 1 {name=l71 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 780 1250 0 0 {name=l72 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 1280 0 1 {name=l73 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 820 1250 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {density of MCP} 860 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MBC2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=l73 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1180 1250 0 0 {name=l74 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1220 1280 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1250 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1220 0 1 {name=l75 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1180 1250 0 0 {name=l76 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1220 1280 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1250 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {density of MAP, so V_DS(M_A) = V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
 C {capa.sym} 1600 0 0 0 {name=Cw_tp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 1 {name=l77 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1600 30 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 -30 0 1 {name=l79 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 1600 30 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {route to csa_sf} 1630 -40 0 0 0.2 0.2 {}
 C {capa.sym} 1600 250 0 0 {name=Cw_tn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 220 0 1 {name=l79 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1600 280 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 1600 280 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {route to csa_sf} 1630 210 0 0 0.2 0.2 {}
