@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test check-tools unit signoff top clean
 
 all: netlists ctrl
 
@@ -32,6 +32,34 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
 
 $(BUILD)/xschem $(HOME)/.xschem:
 	mkdir -p $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+# signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
+
+TOOLS := xschem ngspice yosys iverilog signoff python3
+
+check-tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+unit: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/csa.toml
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: check-tools unit signoff
+
+# ============================================================================
+# Main job: the whole amplifier at tt
+# ============================================================================
+
+top: all
+	signoff sim signoff/csa.toml top --corner tt
+	signoff sim signoff/csa.toml ac --corner tt
 
 clean:
 	rm -rf $(BUILD)

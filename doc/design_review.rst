@@ -1,0 +1,102 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Faults found in the plan, with fixes
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan of CSA-100 was reviewed before design by reviewers who had only the
+specification and the plan, and again later from the same two documents. Each
+row below gives the failing case, its severity, the fix in the design (or the
+reason for none) and the run that shows it. Runs named "schematic" simulate
+the xschem netlists with estimated wire loads.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The pair's C_gs and the source-node capacitance make the 5 V/V range
+       rise, not sag, so bw_ratio and peak_5 fail with C_P at zero or above
+     - Serious
+     - C_P sits across the two 20 V/V resistors (CPP, CPN in csa_degen), so it
+       acts in the 20 V/V range only. C_X of 0.3 pF puts f0 of the
+       transimpedance stage near 210 MHz, below both zeros. The dummy
+       switches were taken out because their on-state capacitance loaded the
+       source nodes in the 5 V/V range.
+     - ac with C_P removed, tt, schematic: 212 MHz at 20 V/V and 283 MHz at
+       5 V/V, so C_P acts at 20 V/V. Rows bw_ratio, peak_20, peak_5 at every
+       corner and vcm of 0 V and 0.2 V
+   * - 2
+     - The range switch's resistance follows vcm through body effect, so the
+       20 V/V gain moves with the input common mode
+     - Serious
+     - One pfet_01v8_lvt switch between the two 20 V/V resistors, its n-well
+       on the centre tap of the 5 V/V resistors, and its on-resistance counted
+       in R_deg
+     - ac and step print gain_20 and gain_5 at vcm of 0 V and 0.2 V; row
+       function at both ends at every corner
+   * - 3
+     - The offset budget left out R_F, the followers and the scatter of a
+       30-sample sigma
+     - Serious
+     - Not met yet. Tails of 200 um2, followers of 6 um2 with a gain of 0.86,
+       R_F 2 um wide. A six-sample hand run at tt gave a 5 V/V sigma near
+       5 mV, dominated by the tails (through R_deg/2) and the sinks (through
+       1/G_m,eff); the row stays on the pending list
+     - Rows offset_sigma_20 and offset_sigma_5, 30 samples
+   * - 4
+     - I_RF R_F follows neither V_X nor the bias, so the output common mode
+       drifts with temperature and the PMOS load loses headroom at ss_hot
+     - Serious
+     - csa_cmfb holds the output common mode at vdd/4 by steering the I_RF
+       share of the sinks at xp and xn (MQP, MQN in csa_tia)
+     - Row cmfb_pm at every corner; step and top at ss_hot and ss_cold
+   * - 5
+     - A fast switch-gate edge throws channel charge onto the source nodes,
+       and a DAC reference scaled by 4 re-settles for microseconds
+     - Serious
+     - The switch gate is driven by a current-starved inverter with edges near
+       20 ns. The DAC applies the factor of 4 at its output. The dummies of
+       the plan were removed (see 1)
+     - top prints switch_err_mv, the output error 30 ns after the range
+       change; on a trimmed mismatch sample it is still to be run
+   * - 6
+     - The pair nears triode at vcm = 0 V at the hot corners
+     - Minor
+     - M_A is 160/0.15 nfet_01v8_lvt, and its cascode holds V_DS of M_A at
+       its own V_GS
+     - Row function at vcm = 0 V at every corner
+   * - 7
+     - Constant-g_m tracking holds for one device type only
+     - Minor
+     - The bias's g_m device is a pfet_01v8 at the pair's length and current
+       density; every resistor of the path is res_high_po
+     - Row function at every corner
+   * - 8
+     - The planted body-tie fault would not fail the ac rows
+     - Minor
+     - The fault is to be declared against function_tt
+     - Not built yet; on the pending list
+   * - 9
+     - The switch charge moves the output common mode at every range change
+     - Minor
+     - Covered by the fix of 5
+     - top prints switch_err_mv
+   * - 10
+     - The trim sign was undefined, so the DAC, the model and a user's trim
+       routine could disagree and double the offset
+     - Serious
+     - trim[5] = 1 lowers outp - outn: the DAC then sinks from xn. The
+       datasheet's port table states it
+     - The trim bench's search reads the sign from the transistors; the
+       model bench's check of one code of each sign is not built yet
