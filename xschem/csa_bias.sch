@@ -189,7 +189,7 @@ C {lab_pin.sym} 540 1060 0 0 {name=l115 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 580 1090 0 1 {name=l116 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 580 1060 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {follower, puts V_GS across Rvgs} 670 1040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1220 0 0 {name=Rvgs W=0.35 L=219 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 1220 0 0 {name=Rvgs W=0.35 L=209 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 1190 0 1 {name=l118 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 1120 1250 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1220 0 0 {name=l120 sig_type=std_logic lab=vss}
@@ -204,20 +204,20 @@ C {lab_pin.sym} 1660 1060 0 0 {name=l124 sig_type=std_logic lab=ncasc}
 C {lab_pin.sym} 1700 1090 0 1 {name=l125 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 1700 1060 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {cascode} 1790 1040 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1220 0 0 {name=Mptat L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1220 0 0 {name=Mptat L=2 W=1.05 nf=1 mult=1 ad=0.3045 pd=2.68 as=0.3045 ps=2.68 nrd=0.27619 nrs=0.27619 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1190 0 1 {name=l127 sig_type=std_logic lab=pmid}
 C {lab_pin.sym} 1660 1220 0 0 {name=l128 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1700 1250 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 1220 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {PTAT share, 1/12 of Mref; weight set
 so idac*R moves under 1% over temperature} 1790 1200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 900 0 0 {name=Msum L=2 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 900 0 0 {name=Msum L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 930 0 1 {name=l131 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2220 900 0 0 {name=l132 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2260 870 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2260 900 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {sums both shares, lvt for headroom} 2350 880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=Mdac L=2 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 900 0 0 {name=Mdac L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 930 0 1 {name=l135 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 2780 900 0 0 {name=l136 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2820 870 0 1 {name=l137 sig_type=std_logic lab=vdd}
