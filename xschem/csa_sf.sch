@@ -14,18 +14,18 @@ C {ipin.sym} -400 -510 0 0 {name=p4 lab=tn}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=ibs}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MFP L=0.15 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MFP L=0.25 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {follower, 30 um2 against offset} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFN L=0.15 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower, L=0.25 so g_ds holds A_sf at ff} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFN L=0.25 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {follower, 30 um2 against offset} 460 -40 0 0 0.2 0.2 {}
+T {follower, L=0.25 so g_ds holds A_sf at ff} 460 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MSP L=1 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=sb}
