@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test check-tools unit signoff top clean
+.PHONY: all netlists deps test check-tools unit signoff top clean
 
 all: netlists ctrl
 
@@ -38,12 +38,17 @@ $(BUILD)/xschem $(HOME)/.xschem:
 # ============================================================================
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
-TOOLS := xschem ngspice yosys iverilog signoff python3
+TOOLS    := xschem ngspice yosys iverilog signoff python3
+PACKAGES := pytest==8.3.4 numpy>=1.24
+
+deps:
+	@python3 -c 'import numpy, pytest' 2>/dev/null || \
+	    python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES:%='%')
 
 check-tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-unit: all
+unit: deps all
 	python3 -m pytest -q tests
 
 signoff: all
@@ -57,7 +62,7 @@ test: check-tools unit signoff
 # Main job: the whole amplifier at tt
 # ============================================================================
 
-top: all
+top: deps all
 	signoff sim signoff/csa.toml top --corner tt
 	signoff sim signoff/csa.toml ac --corner tt
 

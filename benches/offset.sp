@@ -39,15 +39,19 @@ set wr_singlescale
 set wr_vecnames
 save outp outn
 
+* Every point of a dc sweep falls back on gmin stepping in the HSPICE
+* compatibility mode that the runs use, so the sweep takes 1 mV steps and
+* the zero crossing is interpolated.
+
 * 20 V/V range
-dc vid -20m 20m 0.25m
+dc vid -20m 20m 1m
 let vod = v(outp) - v(outn)
 wrdata offset_20.txt vod
 
 * 5 V/V range
 alterparam rng=1
 reset
-dc vid -20m 20m 0.25m
+dc vid -20m 20m 1m
 let vod = v(outp) - v(outn)
 wrdata offset_5.txt vod
 .endc

@@ -41,14 +41,14 @@ C {lab_pin.sym} 560 -270 0 1 {name=l21 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 560 -210 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {holds the cascode gates still, so xp does
 not couple into xn through them} 670 -260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=Mref L=7.5 W=32 nf=16 mult=1 ad=4.64 pd=36.64 as=5.22 ps=41.22 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=Mref L=7.5 W=54 nf=27 mult=1 ad=8.12 pd=64.12 as=8.12 ps=64.12 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 1 {name=l23 sig_type=std_logic lab=refmid}
 C {lab_pin.sym} -20 80 0 0 {name=l24 sig_type=std_logic lab=refgate}
 C {lab_pin.sym} 20 110 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 80 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {16 quarter fingers: 2.8 uA of idac gives 0.175 uA
-a quarter and I_lsb = 0.70 uA. The finger count
-retunes I_lsb} 110 60 0 0 0.25 0.25 {}
+T {27 quarter fingers: 2.8 uA of idac gives 0.104 uA
+a quarter and I_lsb = 0.41 uA, a 0.4 mV step. The
+finger count retunes I_lsb} 110 60 0 0 0.25 0.25 {}
 T {========================================
 Code complements
 ========================================} 840 -380 0 0 0.3 0.3 {}
