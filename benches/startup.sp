@@ -1,37 +1,58 @@
-CSA-100 bias start-up
+CSA-100 start-up
 * ----------------------------------------------------------------------------
-* startup.sp   Bias start-up from a fast and a slow supply ramp
+* startup.sp   Amplifier start-up from fast and slow supply ramps
 * ----------------------------------------------------------------------------
+
+.include ../spice/csa.spice
 
 .param tramp = 100n
 
 * ============================================================================
-* Supply and bias cell
+* Supply
+* ============================================================================
+* The ammeter feeds the amplifier alone, so that the bench buffers are not
+* counted.
+
+vsup    vdd  0        pwl(0 0 {tramp} {vdd})
+vsense  vdd  vdd_dut  0
+
+* ============================================================================
+* Amplifier
 * ============================================================================
 
-vsup   vdd 0 pwl(0 0 {tramp} {vdd})
-xbias  vdd 0 ibp ibd ibt ibs ibc idac csa_bias
+* sense-resistor taps at the common mode
+* The taps hold it from the start, as the sensed rail may be up before the
+* amplifier supply.
+vinp    sinp  0     {vcm}
+vinn    sinn  0     {vcm}
+rinp    sinp  inp   100
+rinn    sinn  inn   100
+cinp    inp   0     50f
+cinn    inn   0     50f
 
-* ============================================================================
-* Loads
-* ============================================================================
-* Each 10 uA output ends in a diode-connected PMOS, as in the receiving
-* blocks, and idac in an NMOS diode like the DAC reference.
+* logic inputs through kit buffers
+* The clock is stopped. rst_n stays low, as a power-on reset would hold it
+* through the ramp, so that the range register settles in 20 V/V and not
+* in whatever state its flop powers up in.
+vclk    clk_s  0  0
+vcyc    cyc_s  0  0
+vrst    rst_s  0  0
+vreq    req_s  0  0
+xbclk   clk_s  0  0  vdd  vdd  clk          sky130_fd_sc_hd__clkbuf_2
+xbcyc   cyc_s  0  0  vdd  vdd  cycle_start  sky130_fd_sc_hd__buf_2
+xbrst   rst_s  0  0  vdd  vdd  rst_n        sky130_fd_sc_hd__buf_2
+xbreq   req_s  0  0  vdd  vdd  range_req    sky130_fd_sc_hd__buf_2
 
-vsense     ibt_load ibt 0
-xload_ibp  ibp      ibp      vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xload_ibd  ibd      ibd      vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xload_ibt  ibt_load ibt_load vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xload_ibs  ibs      ibs      vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xload_ibc  ibc      ibc      vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xload_dac  idac     idac     0   0   sky130_fd_pr__nfet_01v8 L=7.5 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 mult=1 m=1
+* trim codes held at zero
+vtrim   trim_zero  0  0
 
-cload_ibp  ibp      0 50f
-cload_ibd  ibd      0 50f
-cload_ibt  ibt_load 0 50f
-cload_ibs  ibs      0 50f
-cload_ibc  ibc      0 50f
-cload_dac  idac     0 50f
+xdut    vdd_dut 0 inp inn outp outn range_req clk cycle_start rst_n
++ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
++ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero range_act  csa
+
+* comparator inputs
+cinp_c  outp  0  70f
+cinn_c  outn  0  70f
 
 * ============================================================================
 * Ramps
@@ -43,6 +64,7 @@ cload_dac  idac     0 50f
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
+save vdd vsense#branch
 
 tran 1n 20.1u uic
 let vsup  = v(vdd)

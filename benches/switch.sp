@@ -90,15 +90,17 @@ foreach gain 20 5
 
   * 5 V/V stimulus
   * The range register loads only on a clock edge and an operating point
-  * leaves its state open, so 5 V/V is read from short transients. Reset ends
-  * at 5 ns with range_req and cycle_start held high, the third clock edge
-  * selects 5 V/V at 60 ns, and vid steps to the probe 70 ns later.
+  * leaves its state open, so 5 V/V is read from transients. Reset ends at
+  * 5 ns with range_req and cycle_start held high, and the fourth and last
+  * clock pulse selects 5 V/V at 60 ns. The trim reference recovers from the
+  * change with a time constant near 0.25 us, so vid stays 0 until 2 us.
   if $gain eq 5
-    alter @vinp[pwl]   = [ 0 $&common_mode 130n $&common_mode 130.2n $&vplus ]
-    alter @vinn[pwl]   = [ 0 $&common_mode 130n $&common_mode 130.2n $&vminus ]
+    alter @vinp[pwl]   = [ 0 $&common_mode 2u $&common_mode 2.0002u $&vplus ]
+    alter @vinn[pwl]   = [ 0 $&common_mode 2u $&common_mode 2.0002u $&vminus ]
     alter @vrst[pwl]   = [ 0 0 5n 0 5.2n $&supply ]
     alter @vreq[pwl]   = [ 0 $&supply 1u $&supply ]
     alter @vcyc[pulse] = [ $&supply $&supply 0 0.2n 0.2n 9.8n 20n ]
+    alter @vclk[pulse] = [ 0 $&supply 0 0.2n 0.2n 9.8n 20n 4 ]
   end
 
   while busy
@@ -120,9 +122,9 @@ foreach gain 20 5
       op
       let reading[1] = v(outp) - v(outn)
     else
-      tran 0.1n 200n 0 0.2n
+      tran 10n 2.2u
       let vod   = v(outp) - v(outn)
-      let early = time le 130n
+      let early = time le 2u
       let reading[0] = vod[length(vod)*mean(early) - 1]
       let reading[1] = vod[length(vod) - 1]
     end

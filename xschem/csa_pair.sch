@@ -16,24 +16,24 @@ C {iopin.sym} -400 -450 0 0 {name=p6 lab=sn}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=xp}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=xn}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=ibp}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {10 uA reference, tail density} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=2 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=stp}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {200 uA tail, 200 um2 for matching} 460 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=1 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {200 uA tail, 400 um2 for matching} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=2 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=stn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {200 uA tail, 200 um2 for matching} 860 -40 0 0 0.2 0.2 {}
+T {200 uA tail, 400 um2 for matching} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 280 0 1 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=inp}
@@ -62,3 +62,18 @@ C {capa.sym} 1600 500 0 0 {name=Cw_xn m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} 1600 470 0 1 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1600 530 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {route to csa_tia} 1630 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RTP W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 30 0 1 {name=l30 sig_type=std_logic lab=stp}
+C {lab_pin.sym} 1980 0 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {0.5 kOhm, 0.1 V against tail mismatch} 2030 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RTN W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -30 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 30 0 1 {name=l33 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 2380 0 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {0.5 kOhm, 0.1 V against tail mismatch} 2430 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RB W=1 L=29 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2800 30 0 1 {name=l36 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2780 0 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {20 times RTP, keeps the ratio} 2830 -40 0 0 0.2 0.2 {}
