@@ -51,8 +51,10 @@ check-tools:
 unit: deps all
 	python3 -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/csa.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

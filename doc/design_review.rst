@@ -29,12 +29,14 @@ the xschem netlists with estimated wire loads.
        rise, not sag, so bw_ratio and peak_5 fail with C_P at zero or above
      - Serious
      - C_P sits across the two 20 V/V resistors (CPP, CPN in csa_degen), so it
-       acts in the 20 V/V range only. C_X of 0.3 pF puts f0 of the
-       transimpedance stage near 210 MHz, below both zeros. The dummy
+       acts in the 20 V/V range only. C_X of 0.27 pF puts f0 of the
+       transimpedance stage near 160 MHz at tt, below both zeros. The dummy
        switches were taken out because their on-state capacitance loaded the
        source nodes in the 5 V/V range.
-     - ac with C_P removed, tt, schematic: 212 MHz at 20 V/V and 283 MHz at
-       5 V/V, so C_P acts at 20 V/V. Rows bw_ratio, peak_20, peak_5 at every
+     - ac with C_P removed, tt, schematic (signoff sim of ac with CPP and
+       CPN deleted from the netlist): 172 MHz at 20 V/V and 203 MHz at
+       5 V/V, bw_ratio 1.18, so C_P acts at 20 V/V. With C_P the same run
+       gives 199 MHz and 203 MHz. Rows bw_ratio, peak_20, peak_5 at every
        corner and vcm of 0 V and 0.2 V
    * - 2
      - The range switch's resistance follows vcm through body effect, so the
@@ -49,10 +51,9 @@ the xschem netlists with estimated wire loads.
      - The offset budget left out R_F, the followers and the scatter of a
        30-sample sigma
      - Serious
-     - Not met yet. Tails of 200 um2, followers of 6 um2 with a gain of 0.86,
-       R_F 2 um wide. A six-sample hand run at tt gave a 5 V/V sigma near
-       5 mV, dominated by the tails (through R_deg/2) and the sinks (through
-       1/G_m,eff); the row stays on the pending list
+     - Tails of 400 um2 and sinks of 256 um2, each over a res_high_po
+       source resistor of 185 um2 to 580 um2, followers of 16 um2, R_F 2 um
+       wide. The first cut without source resistors gave 8.3 mV at 5 V/V
      - Rows offset_sigma_20 and offset_sigma_5, 30 samples
    * - 4
      - I_RF R_F follows neither V_X nor the bias, so the output common mode
@@ -68,8 +69,10 @@ the xschem netlists with estimated wire loads.
      - The switch gate is driven by a current-starved inverter with edges near
        20 ns. The DAC applies the factor of 4 at its output. The dummies of
        the plan were removed (see 1)
-     - top prints switch_err_mv, the output error 30 ns after the range
-       change; on a trimmed mismatch sample it is still to be run
+     - Own row switch_error: bench switch trims two mismatch samples at tt
+       (codes searched in the deck) and prints switch_err_mv, the output
+       error 30 ns after the range change; top prints it untrimmed at every
+       corner
    * - 6
      - The pair nears triode at vcm = 0 V at the hot corners
      - Minor
