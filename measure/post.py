@@ -39,6 +39,7 @@ def post_step(folder):
         record = data["time"], data["vin"], data["vod"]
         figures[f"settle_{gain}"] = waves.settling_time(*record) * 1e9
         figures[f"swing_{gain}"] = waves.step_swing(*record) * 1e3
+        figures[f"gain_{gain}"] = waves.step_gain(*record)
     return figures
 
 

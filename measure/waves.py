@@ -296,6 +296,25 @@ def step_swing(time, vin, vod):
     return max(edges, key=lambda edge: edge[0])[1]
 
 
+def step_gain(time, vin, vod):
+    """Settled change of vod over that of vin across the rising edge, signed."""
+    step_edges(time, vin, vod)
+    middle = (vin.min() + vin.max()) / 2
+    (t_up, _), (t_down, _) = crossings(time, vin, middle)
+
+    # Both windows end a window's length ahead of a crossing, so that no
+    # part of the input's own edge enters them.
+    if t_up - 2 * WINDOW < time[0] or t_down - 2 * WINDOW < t_up:
+        raise MeasureError("the steps leave no room for a level window ahead of each edge")
+    before = (t_up - 2 * WINDOW, t_up - WINDOW)
+    after = (t_down - 2 * WINDOW, t_down - WINDOW)
+    change_in = window_mean(time, vin, *after) - window_mean(time, vin, *before)
+    change_out = window_mean(time, vod, *after) - window_mean(time, vod, *before)
+    if change_in == 0:
+        raise MeasureError("vin does not change across the step")
+    return change_out / change_in
+
+
 # ============================================================================
 # Input-referred offset from a dc sweep (offset)
 # ============================================================================

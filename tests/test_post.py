@@ -162,9 +162,21 @@ def test_step(tmp_path):
     code, figures, _ = post(step_folder(tmp_path), "step")
     assert code == 0
     assert figures == pytest.approx({
-        "settle_20": 2 * math.log(100), "swing_20": 400,
-        "settle_5": 1.5 * math.log(100), "swing_5": 300,
+        "settle_20": 2 * math.log(100), "swing_20": 400, "gain_20": 20,
+        "settle_5": 1.5 * math.log(100), "swing_5": 300, "gain_5": 20,
     }, rel=5e-3)
+
+
+def test_step_gain_of_each_range(tmp_path):
+    step_file(tmp_path / "step_20.txt", 2e-9, 1e-9, 0.4, 0.0)
+    step_file(tmp_path / "step_5.txt", 1e-9, 1e-9, 0.4, 0.0)
+    path = tmp_path / "step_5.txt"
+    data = np.loadtxt(path, skiprows=1)
+    write_wrdata(path, "time", data[:, 0], {"vin": 4 * data[:, 1], "vod": -data[:, 2]})
+    code, figures, _ = post(tmp_path, "step")
+    assert code == 0
+    assert figures["gain_20"] == pytest.approx(20, rel=5e-3)
+    assert figures["gain_5"] == pytest.approx(-5, rel=5e-3)
 
 
 def test_step_missing_vector(tmp_path):
@@ -360,3 +372,13 @@ def test_unknown_bench(tmp_path):
 
 def test_missing_run_folder(tmp_path):
     expect_failure(tmp_path / "none", "ac", "missing")
+
+
+def test_step_gain_needs_a_level_before_the_edge(tmp_path):
+    step_folder(tmp_path)
+    for name in ("step_20.txt", "step_5.txt"):
+        path = tmp_path / name
+        data = np.loadtxt(path, skiprows=1)
+        keep = data[:, 0] >= 7e-9
+        write_wrdata(path, "time", data[keep, 0] - 7e-9, {"vin": data[keep, 1], "vod": data[keep, 2]})
+    expect_failure(tmp_path, "step", "no room for a level window")
