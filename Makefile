@@ -42,8 +42,7 @@ TOOLS    := xschem ngspice yosys iverilog signoff python3
 PACKAGES := pytest==8.3.4 numpy>=1.24
 
 deps:
-	@python3 -c 'import numpy, pytest' 2>/dev/null || \
-	    python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES:%='%')
+	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES:%='%')
 
 check-tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done

@@ -50,7 +50,7 @@ The figures below come from `signoff sim signoff/csa.toml BENCH` of each bench o
 | function | at most 10 % | 7.44 % | ff_hot, vcm 0 V | 0.14 to 7.44 % |
 | switch_error (own row) | at most 4 mV | 0.26 mV | tt, 2 trimmed samples | 0.24 to 0.26 mV |
 
-The startup figure is read from the supply current of the whole amplifier. The trim DAC's reference settles later, 2.5 us to 3.9 us after the 100 ns ramp in scratch runs at every corner, and the supply current hardly shows it. switch_error compares the output 30 ns after the change with a line fitted on the 5 V/V ramp, which the output follows with about 1 ns of lag, so the figure carries up to about 0.5 mV of that lag.
+The startup figure is read from the supply current of the whole amplifier. The trim DAC's reference settles later, 2.5 us to 3.9 us after the 100 ns ramp in scratch ngspice runs of the start-up bench on the schematic at every corner, and the supply current hardly shows it. switch_error compares the output 30 ns after the change with a line fitted on the 5 V/V ramp, which the output follows with about 1 ns of lag (scratch runs of the switch bench on the schematic), so the figure carries up to about 0.5 mV of that lag.
 
 The rows of the control logic's bench and flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
 
