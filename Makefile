@@ -8,12 +8,15 @@ export PDK_ROOT PDK
 
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
+LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists deps test check-tools unit signoff top clean
+.PHONY: all netlists layout deps test check-tools unit signoff top clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 include mk/ctrl.mk
 
@@ -30,15 +33,30 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
 	    -o $(BUILD)/xschem -N $*.spice $<
 	test -s $@
 
-$(BUILD)/xschem $(HOME)/.xschem:
+$(BUILD)/xschem $(BUILD)/layout $(HOME)/.xschem:
 	mkdir -p $@
+
+# ============================================================================
+# Drawn cells
+# ============================================================================
+# Each script draws one cell in Magic and writes CELL.gds in the folder that
+# it runs in. Magic's save renames a cell to the path it is given, so the
+# scripts run inside build/layout and save under the bare cell name.
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../$< > $*.log 2>&1 < /dev/null
+	test -s $@
 
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
-TOOLS    := xschem ngspice yosys iverilog signoff python3
+TOOLS    := xschem ngspice yosys iverilog magic signoff python3
 PACKAGES := pytest==8.3.4 numpy>=1.24
 
 deps:
