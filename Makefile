@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layout deps test check-tools unit signoff top clean
+.PHONY: all netlists layout deps test check-tools unit signoff top offset100 clean
 
 all: netlists ctrl layout
 
@@ -84,6 +84,15 @@ test: check-tools unit signoff
 top: deps all
 	signoff sim signoff/csa.toml top --corner tt
 	signoff sim signoff/csa.toml ac --corner tt
+
+# ============================================================================
+# Longer runs outside CI
+# ============================================================================
+# The locked offset rows take 30 samples. A 30-sample sigma scatters by about
+# 13%, so the margin is judged on 100 samples of the same bench.
+
+offset100: deps all
+	signoff sim signoff/csa.toml offset --corner tt --samples 100
 
 clean:
 	rm -rf $(BUILD)

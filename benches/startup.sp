@@ -64,19 +64,35 @@ cinn_c  outn  0  70f
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
-save vdd vsense#branch
 
-tran 1n 20.1u uic
-let vsup  = v(vdd)
-let ibias = i(vsense)
-wrdata startup_fast.txt vsup ibias
+* Each bias output is read as the drain current of its output device. reset
+* clears the save list, so each ramp gives it again.
+foreach run 1 2
+  if $run eq 2
+    alterparam tramp = 100u
+    reset
+  end
+  save vdd vsense#branch
+  foreach out ibp ibd ibt ibs ibc
+    save @m.xdut.xcore.xbias.xmcas_{$out}.msky130_fd_pr__nfet_01v8[id]
+  end
+  save @m.xdut.xcore.xbias.xmdac.msky130_fd_pr__pfet_01v8_lvt[id]
 
-alterparam tramp = 100u
-reset
-tran 20n 120u uic
-let vsup  = v(vdd)
-let ibias = i(vsense)
-wrdata startup_slow.txt vsup ibias
+  if $run eq 1
+    tran 1n 20.1u uic
+    set ramp = fast
+  else
+    tran 20n 120u uic
+    set ramp = slow
+  end
+  let vsup  = v(vdd)
+  let ibias = i(vsense)
+  foreach out ibp ibd ibt ibs ibc
+    let {$out} = @m.xdut.xcore.xbias.xmcas_{$out}.msky130_fd_pr__nfet_01v8[id]
+  end
+  let idac = @m.xdut.xcore.xbias.xmdac.msky130_fd_pr__pfet_01v8_lvt[id]
+  wrdata startup_{$ramp}.txt vsup ibias ibp ibd ibt ibs ibc idac
+end
 .endc
 
 .end

@@ -79,15 +79,20 @@ def post_supply(folder):
     return {"idd": max(currents) * 1e3}
 
 
+BIAS_OUTPUTS = ("ibp", "ibd", "ibt", "ibs", "ibc", "idac")
+
+
 def post_startup(folder):
-    times = []
+    latest = {}
     for ramp in ("fast", "slow"):
-        data = read_waves(folder / f"startup_{ramp}.txt", "time", real=["vsup", "ibias"])
-        try:
-            times.append(waves.startup_time(data["time"], data["vsup"], data["ibias"]))
-        except MeasureError as error:
-            raise MeasureError(f"startup_{ramp}.txt: {error}")
-    return {"start_us": max(times) * 1e6}
+        data = read_waves(folder / f"startup_{ramp}.txt", "time", real=["vsup", *BIAS_OUTPUTS])
+        for name in BIAS_OUTPUTS:
+            try:
+                settled = waves.startup_time(data["time"], data["vsup"], data[name])
+            except MeasureError as error:
+                raise MeasureError(f"startup_{ramp}.txt: {name}: {error}")
+            latest[name] = max(latest.get(name, 0.0), settled)
+    return {"start_us": max(latest.values()) * 1e6, "start_dac_us": latest["idac"] * 1e6}
 
 
 def post_top(folder):

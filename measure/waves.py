@@ -348,11 +348,12 @@ def supply_current(time, isup):
 # ============================================================================
 
 RAMP_LEVEL = 0.99
-START_BAND = 0.02
+START_BAND = 0.01
 QUIET_TAIL = 0.1
 
 
-def startup_time(time, vsup, ibias):
+def startup_time(time, vsup, current):
+    """Time after the supply ramp at which current stays within 1% of its final value."""
     check_increasing(time, "time", strict=False)
     supply = vsup[-1]
     if supply <= 0:
@@ -367,14 +368,14 @@ def startup_time(time, vsup, ibias):
     if ramp_end >= time[-1]:
         raise MeasureError("the record ends with the supply ramp")
 
-    final = ibias[-1]
+    final = current[-1]
     if final == 0:
-        raise MeasureError("ibias ends at zero")
-    settled = last_excursion(time, np.abs(ibias - final) - START_BAND * abs(final), time[0])
+        raise MeasureError("current ends at zero")
+    settled = last_excursion(time, np.abs(current - final) - START_BAND * abs(final), time[0])
     if settled is None or settled <= ramp_end:
         return 0.0
     if settled > ramp_end + (1 - QUIET_TAIL) * (time[-1] - ramp_end):
-        raise MeasureError("ibias is still moving at the end of the record")
+        raise MeasureError("current is still moving at the end of the record")
     return settled - ramp_end
 
 

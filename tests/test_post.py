@@ -289,30 +289,60 @@ def test_supply_reversed_current(tmp_path):
 # startup
 # ============================================================================
 
-def startup_file(path, ramp, delay, tau, stop):
+OUTPUTS = ("ibp", "ibd", "ibt", "ibs", "ibc", "idac")
+
+
+def startup_file(path, ramp, delay, tau, stop, late=None, late_tau=None):
+    """Every bias output rises after delay with tau; the one named late with late_tau."""
     time = np.unique(np.concatenate((np.linspace(0, ramp, 400), np.linspace(0, stop, 4000))))
     vsup = np.minimum(time / ramp, 1) * 1.8
-    ibias = np.where(time > delay, 10e-6 * (1 - np.exp(-(time - delay) / tau)), 0)
-    write_wrdata(path, "time", time, {"vsup": vsup, "ibias": ibias})
+    vectors = {"vsup": vsup, "ibias": np.zeros_like(time)}
+    for name in OUTPUTS:
+        constant = late_tau if name == late else tau
+        vectors[name] = np.where(time > delay, 10e-6 * (1 - np.exp(-(time - delay) / constant)), 0)
+    write_wrdata(path, "time", time, vectors)
 
 
-FAST = 1 * math.log(50) + 0.05 - 0.099
-SLOW = 2 * math.log(50)
+def settled(delay, tau, ramp):
+    return (delay + tau * math.log(100) - 0.99 * ramp) * 1e6
 
 
-@pytest.mark.parametrize("slow_delay, expected", [(99e-6, SLOW), (5e-6, FAST)])
-def test_startup_worse_ramp(tmp_path, slow_delay, expected):
+@pytest.mark.parametrize("slow_delay", [99e-6, 5e-6])
+def test_startup_worse_ramp(tmp_path, slow_delay):
     startup_file(tmp_path / "startup_fast.txt", 100e-9, 50e-9, 1e-6, 20e-6)
     startup_file(tmp_path / "startup_slow.txt", 100e-6, slow_delay, 2e-6, 150e-6)
     code, figures, _ = post(tmp_path, "startup")
     assert code == 0
-    assert figures == pytest.approx({"start_us": expected}, rel=5e-3)
+    expected = max(settled(50e-9, 1e-6, 100e-9), max(settled(slow_delay, 2e-6, 100e-6), 0))
+    assert figures == pytest.approx({"start_us": expected, "start_dac_us": expected}, rel=5e-3)
+
+
+@pytest.mark.parametrize("late", ["ibp", "idac"])
+def test_startup_latest_output(tmp_path, late):
+    startup_file(tmp_path / "startup_fast.txt", 100e-9, 50e-9, 0.2e-6, 60e-6,
+                 late=late, late_tau=3e-6)
+    startup_file(tmp_path / "startup_slow.txt", 100e-6, 5e-6, 1e-6, 150e-6)
+    code, figures, _ = post(tmp_path, "startup")
+    assert code == 0
+    assert figures["start_us"] == pytest.approx(settled(50e-9, 3e-6, 100e-9), rel=5e-3)
+    dac_tau = 3e-6 if late == "idac" else 0.2e-6
+    assert figures["start_dac_us"] == pytest.approx(settled(50e-9, dac_tau, 100e-9), rel=5e-3)
 
 
 def test_startup_still_moving(tmp_path):
     startup_file(tmp_path / "startup_fast.txt", 100e-9, 50e-9, 1e-6, 20e-6)
-    startup_file(tmp_path / "startup_slow.txt", 100e-6, 99e-6, 30e-6, 150e-6)
-    expect_failure(tmp_path, "startup", "startup_slow.txt: ibias is still moving")
+    startup_file(tmp_path / "startup_slow.txt", 100e-6, 99e-6, 1e-6, 150e-6,
+                 late="ibc", late_tau=30e-6)
+    expect_failure(tmp_path, "startup", "startup_slow.txt: ibc: current is still moving")
+
+
+def test_startup_missing_output(tmp_path):
+    startup_file(tmp_path / "startup_fast.txt", 100e-9, 50e-9, 1e-6, 20e-6)
+    path = tmp_path / "startup_slow.txt"
+    time = np.linspace(0, 150e-6, 400)
+    write_wrdata(path, "time", time, {"vsup": np.minimum(time / 100e-6, 1) * 1.8,
+                                      "ibp": np.full_like(time, 1e-5)})
+    expect_failure(tmp_path, "startup", "vector ibd missing")
 
 
 # ============================================================================

@@ -359,7 +359,7 @@ def startup_record(ramp, delay, tau, stop):
 
 def test_start_after_fast_ramp():
     record = startup_record(100e-9, 50e-9, 1e-6, 20e-6)
-    expected = 50e-9 + 1e-6 * math.log(50) - 99e-9
+    expected = 50e-9 + 1e-6 * math.log(100) - 99e-9
     assert waves.startup_time(*record) == pytest.approx(expected, rel=5e-3)
 
 
@@ -376,6 +376,12 @@ def test_bias_that_never_starts_fails():
     time, vsup, _ = startup_record(100e-9, 50e-9, 1e-6, 20e-6)
     with pytest.raises(MeasureError, match="ends at zero"):
         waves.startup_time(time, vsup, np.zeros_like(time))
+
+
+def test_band_is_one_percent():
+    time, vsup, current = startup_record(100e-9, 50e-9, 1e-6, 20e-6)
+    wrong = 50e-9 + 1e-6 * math.log(50) - 99e-9
+    assert waves.startup_time(time, vsup, current) > 1.1 * wrong
 
 
 # ============================================================================

@@ -62,16 +62,16 @@ C {capa.sym} 1600 500 0 0 {name=Cw_xn m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} 1600 470 0 1 {name=l27 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1600 530 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {route to csa_tia} 1630 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RTP W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RTP W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 30 0 1 {name=l30 sig_type=std_logic lab=stp}
 C {lab_pin.sym} 1980 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {0.5 kOhm, 0.1 V against tail mismatch} 2030 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RTN W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+T {0.5 kOhm of 1160 um2 against tail mismatch} 2030 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RTN W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 30 0 1 {name=l33 sig_type=std_logic lab=stn}
 C {lab_pin.sym} 2380 0 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {0.5 kOhm, 0.1 V against tail mismatch} 2430 -40 0 0 0.2 0.2 {}
+T {0.5 kOhm of 1160 um2 against tail mismatch} 2430 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RB W=1 L=29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 30 0 1 {name=l36 sig_type=std_logic lab=sb}

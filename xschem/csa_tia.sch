@@ -87,18 +87,18 @@ C {lab_pin.sym} 380 500 0 0 {name=l44 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 420 530 0 1 {name=l45 sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 420 500 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {fixed sink 160 uA, 256 um2 for matching} 460 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MQP L=2.8 W=28 nf=2 mult=1 ad=4.06 as=8.12 pd=28.58 ps=57.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MQP L=2.8 W=56 nf=4 mult=1 ad=8.12 as=12.18 pd=57.16 ps=85.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l47 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 750 0 0 {name=l48 sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 20 780 0 1 {name=l49 sig_type=std_logic lab=sqp}
 C {lab_pin.sym} 20 750 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {I_RF share near 60 uA, steered by csa_cmfb} 60 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MQN L=2.8 W=28 nf=2 mult=1 ad=4.06 as=8.12 pd=28.58 ps=57.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {I_RF share near 60 uA, steered by csa_cmfb; wide for a low V_DS,sat at ff_hot} 60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MQN L=2.8 W=56 nf=4 mult=1 ad=8.12 as=12.18 pd=57.16 ps=85.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 720 0 1 {name=l51 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 380 750 0 0 {name=l52 sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 420 780 0 1 {name=l53 sig_type=std_logic lab=sqn}
 C {lab_pin.sym} 420 750 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {I_RF share near 60 uA, steered by csa_cmfb} 460 710 0 0 0.2 0.2 {}
+T {I_RF share near 60 uA, steered by csa_cmfb; wide for a low V_DS,sat at ff_hot} 460 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBIAS L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l55 sig_type=std_logic lab=ibt}
 C {lab_pin.sym} -20 1000 0 0 {name=l56 sig_type=std_logic lab=ibt}
@@ -143,26 +143,26 @@ C {capa.sym} 1600 250 0 0 {name=Cw_tn m=1 value=10f footprint=1206 device="ceram
 C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1600 280 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {route to csa_sf} 1630 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 500 0 0 {name=RSP W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 500 0 0 {name=RSP W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 470 0 1 {name=l83 sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 2400 530 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 500 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {0.5 kOhm of 580 um2 against sink mismatch} 2430 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 500 0 0 {name=RSN W=20 L=29 model=res_high_po spiceprefix=X mult=1}
+T {0.5 kOhm of 1160 um2 against sink mismatch} 2430 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 500 0 0 {name=RSN W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 470 0 1 {name=l86 sig_type=std_logic lab=ssn}
 C {lab_pin.sym} 2800 530 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 500 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {0.5 kOhm of 580 um2 against sink mismatch} 2830 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 750 0 0 {name=RQP W=8 L=23.2 model=res_high_po spiceprefix=X mult=1}
+T {0.5 kOhm of 1160 um2 against sink mismatch} 2830 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 750 0 0 {name=RQP W=8 L=34.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 720 0 1 {name=l89 sig_type=std_logic lab=sqp}
 C {lab_pin.sym} 2400 780 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 750 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {1 kOhm of 185 um2, 0.07 V at 60 uA} 2430 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 750 0 0 {name=RQN W=8 L=23.2 model=res_high_po spiceprefix=X mult=1}
+T {1.5 kOhm of 278 um2, 0.09 V at 60 uA} 2430 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 750 0 0 {name=RQN W=8 L=34.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 720 0 1 {name=l92 sig_type=std_logic lab=sqn}
 C {lab_pin.sym} 2800 780 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2780 750 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {1 kOhm of 185 um2, 0.07 V at 60 uA} 2830 710 0 0 0.2 0.2 {}
+T {1.5 kOhm of 278 um2, 0.09 V at 60 uA} 2830 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 1000 0 0 {name=RNB W=1 L=23.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 970 0 1 {name=l95 sig_type=std_logic lab=snb}
 C {lab_pin.sym} 2400 1030 0 1 {name=l96 sig_type=std_logic lab=vss}

@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# bias.py   Phase margin of the bias cell's V/R reference loop
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import waves
+from measure.waves import MeasureError, read_waves
+
+BENCH = Path("benches/bias.sp")
+PROBE = Path("benches/loop_probe.sp")
+CORE = Path("spice/csa_core.spice")
+DECK = "bias_run.sp"
+LOG = "bias_run.log"
+
+CELL = "csa_bias"
+DEVICE = "XMfollow"
+GATE = 1
+DRIVEN = "drive_loop"
+TROUBLE = re.compile(r"error|singular|abort|too small|not found|failed|fatal", re.IGNORECASE)
+BENIGN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
+
+
+# ============================================================================
+# Opened netlists
+# ============================================================================
+# The loop is broken at the gate of Mfollow, the follower that copies V_GS of
+# Mvgs onto Rvgs. Its gate is the driven side, the net drive the driving one.
+
+def logical_lines(text):
+    """Netlist lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(text, name):
+    """The lines of .subckt NAME ... .ends, continuations joined."""
+    body = None
+    found = []
+    for line in logical_lines(text):
+        words = line.split()
+        if not words:
+            if body is not None:
+                body.append(line)
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if body is not None:
+                raise MeasureError(f"subcircuit {name} opens twice")
+            body = [line]
+        elif body is not None:
+            body.append(line)
+            if keyword == ".ends":
+                found.append(body)
+                body = None
+    if body is not None:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    if len(found) != 1:
+        raise MeasureError(f"subcircuit {name} found {len(found)} times, expected once")
+    return found[0]
+
+
+def open_bias(text):
+    """csa_bias as csa_bias_open, with the probe between drive and Mfollow's gate."""
+    lines = subckt(text, CELL)
+    opened = []
+    hits = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = f"{CELL}_open"
+            line = " ".join(words)
+        elif words and words[0].lower() == DEVICE.lower():
+            hits += 1
+            if len(words) < 5:
+                raise MeasureError(f"{DEVICE} has fewer than four nodes")
+            driving = words[1 + GATE]
+            if driving.lower() == DRIVEN:
+                raise MeasureError(f"{DEVICE} is already opened")
+            words[1 + GATE] = DRIVEN
+            line = " ".join(words) + f"\nxloop {driving} {DRIVEN} loop_probe"
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {CELL}_open"
+        opened.append(line)
+    if hits != 1:
+        raise MeasureError(f"{DEVICE} found {hits} times in {CELL}, expected once")
+    return "\n".join(opened) + "\n"
+
+
+def open_core(text):
+    """csa_core as csa_core_open, with its bias cell replaced by csa_bias_open."""
+    lines = subckt(text, "csa_core")
+    opened = []
+    hits = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = "csa_core_open"
+            line = " ".join(words)
+        elif words and words[0].lower().startswith("x") and words[-1].lower() == CELL:
+            hits += 1
+            words[-1] = f"{CELL}_open"
+            line = " ".join(words)
+        elif words and words[0].lower() == ".ends":
+            line = ".ends csa_core_open"
+        opened.append(line)
+    if hits != 1:
+        raise MeasureError(f"{CELL} placed {hits} times in csa_core, expected once")
+    return "\n".join(opened) + "\n"
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    path = Path(value).resolve()
+    if not path.exists():
+        raise MeasureError(f"{name} names {value}, which is missing")
+    return path
+
+
+def check_log(text):
+    for line in text.splitlines():
+        line = line.strip()
+        if TROUBLE.search(line) and not BENIGN.match(line):
+            raise MeasureError(f"ngspice: {line[:100]}")
+
+
+def ref_margin(folder):
+    vectors = ["probe_voltage", "probe_current"]
+    voltage_run = read_waves(folder / "loop_v.txt", "frequency", complex=vectors)
+    current_run = read_waves(folder / "loop_i.txt", "frequency", complex=vectors)
+    gain = waves.loop_gain(voltage_run["frequency"], voltage_run["probe_voltage"],
+                           current_run["frequency"], current_run["probe_current"])
+    return {
+        "ref_pm": waves.phase_margin(voltage_run["frequency"], gain),
+        "ref_ugf": waves.unity_gain_frequency(voltage_run["frequency"], gain) / 1e6,
+        "ref_dc_gain_db": 20 * math.log10(abs(gain[0])),
+    }
+
+
+def run():
+    folder = environment_file("SIGNOFF_DIR")
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    for path in (BENCH, PROBE, CORE):
+        if not path.is_file():
+            raise MeasureError(f"{path} missing")
+
+    opened = open_bias(netlist.read_text()) + open_core(CORE.read_text())
+    (folder / "open_cells.spice").write_text(opened)
+    (folder / DECK).write_text(
+        "CSA-100 bias reference loop\n"
+        f'.include "{header}"\n'
+        f'.include "{netlist}"\n'
+        f'.include "{PROBE.resolve()}"\n'
+        '.include "open_cells.spice"\n'
+        + BENCH.read_text())
+
+    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True)
+    (folder / LOG).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with code {result.returncode}")
+    check_log(result.stdout + result.stderr)
+    return ref_margin(folder)
+
+
+def main():
+    try:
+        figures = run()
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except (MeasureError, OSError, UnicodeDecodeError) as error:
+        print(f"measure.bias: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
