@@ -38,8 +38,8 @@ C {lab_pin.sym} 800 220 0 1 {name=l13 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 800 280 0 1 {name=l14 sig_type=std_logic lab=mp}
 T {C_P 0.85 pF, lifts 20 V/V to meet 5 V/V} 830 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CPN W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 1 {name=l15 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 1200 280 0 1 {name=l16 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1200 220 0 1 {name=l15 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1200 280 0 1 {name=l16 sig_type=std_logic lab=mn}
 T {C_P 0.85 pF, lifts 20 V/V to meet 5 V/V} 1230 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MSW L=0.35 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l17 sig_type=std_logic lab=mn}
@@ -89,7 +89,3 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l46 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 1030 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1000 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {30 uA pull-down} 1260 960 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1000 0 0 {name=Cw_gate m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 970 0 1 {name=l49 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1600 1030 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {route to the switch gate} 1630 960 0 0 0.2 0.2 {}
