@@ -7,6 +7,7 @@ set plate 24
 
 set cell csa_degen
 file delete -force $cell.mag
+units microns
 snap internal
 load $cell
 
@@ -46,9 +47,7 @@ proc via3 {x y} {
 
 proc bbox {instance} {
     select cell $instance
-    set values {}
-    foreach value [box values] { lappend values [expr {$value * 0.005}] }
-    return $values
+    return [box values]
 }
 
 # Move a generated transistor so that its diffusion is centred on x and has
@@ -105,8 +104,8 @@ set fet {guard 0 full_metal 1 diffcov 100 polycov 100 topc 1 botc 0 \
 # ============================================================================
 # Floorplan
 # ============================================================================
-# C_P on either side of the resistor block, the range switch above it, the
-# driver above the switch, one substrate ring round all of it.
+# C_P on either side of the resistor rows, the range switch above them, the
+# driver beside the switch, one substrate ring round all of it.
 
 set edge     2.0
 set ring     0.6
@@ -153,6 +152,8 @@ set top_left   [expr {$edge + 0.395}]
 # the cell's axis, so R5P+R5N and R20P+R20N share one centroid and their
 # ratio, which sets the ratio of the gains, does not see a gradient.
 
+# Row centres from the generated half heights (3.67 um and 12.31 um), and
+# the centres of the end contacts from each row's centre
 set y20 [expr {$edge + 3.67}]
 set y5  [expr {$edge + 7.34 + 1.2 + 12.31}]
 
@@ -231,8 +232,8 @@ set tap_top     [expr {$tap_bottom + 0.6}]
 set msw_top     [expr {$tap_top + 0.6 + 10.0}]
 
 # The stripes of MSW are left on li and strapped across by met1 bars, mp and
-# mn in turn, because met1 along each stripe would add about 7 fF between mp
-# and mn, which acts on the source nodes in the 5 V/V range.
+# mn in turn, because met1 along each stripe adds about 4 fF between mp and
+# mn, which acts on the source nodes in the 5 V/V range.
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt MSW w 10 l 0.35 nf 10 \
     {*}[dict merge $fet {full_metal 0 viasrc 0 viadrn 0}]
@@ -390,15 +391,22 @@ rect m2 [expr {$x_vss - 0.16}] [expr {$height - $ring / 2.0 - 0.19}] [expr {$x_v
 # Ports
 # ============================================================================
 
-rect m4 0 [expr {$plate_mid - 0.25}] [expr {$top_left + 0.5}] [expr {$plate_mid + 0.25}]
-rect m4 [expr {$core - $top_left - 0.5}] [expr {$plate_mid - 0.25}] $width [expr {$plate_mid + 0.25}]
+# The ring's implant reaches 0.125 um past its metal, so every port stub
+# runs out to that edge of the cell.
+set out 0.125
+set top [expr {$height + $out}]
+rect m4 -$out [expr {$plate_mid - 0.25}] [expr {$top_left + 0.5}] [expr {$plate_mid + 0.25}]
+rect m4 [expr {$core - $top_left - 0.5}] [expr {$plate_mid - 0.25}] [expr {$width + $out}] [expr {$plate_mid + 0.25}]
+foreach x [list $x_vdd $x_vss $x_rng $x_a] {
+    rect m2 [expr {$x - 0.16}] [expr {$height - 0.3}] [expr {$x + 0.16}] $top
+}
 
-pin vdd    m2 [expr {$x_vdd - 0.16}] [expr {$height - 0.3}] [expr {$x_vdd + 0.16}] $height
-pin vss    m2 [expr {$x_vss - 0.16}] [expr {$height - 0.3}] [expr {$x_vss + 0.16}] $height
-pin sp     m4 0 [expr {$plate_mid - 0.25}] 0.3 [expr {$plate_mid + 0.25}]
-pin sn     m4 [expr {$width - 0.3}] [expr {$plate_mid - 0.25}] $width [expr {$plate_mid + 0.25}]
-pin rng5_b m2 [expr {$x_rng - 0.16}] [expr {$height - 0.3}] [expr {$x_rng + 0.16}] $height
-pin ibd    m2 [expr {$x_a - 0.16}] [expr {$height - 0.3}] [expr {$x_a + 0.16}] $height
+pin vdd    m2 [expr {$x_vdd - 0.16}] [expr {$top - 0.3}] [expr {$x_vdd + 0.16}] $top
+pin vss    m2 [expr {$x_vss - 0.16}] [expr {$top - 0.3}] [expr {$x_vss + 0.16}] $top
+pin sp     m4 -$out [expr {$plate_mid - 0.25}] [expr {0.3 - $out}] [expr {$plate_mid + 0.25}]
+pin sn     m4 [expr {$width + $out - 0.3}] [expr {$plate_mid - 0.25}] [expr {$width + $out}] [expr {$plate_mid + 0.25}]
+pin rng5_b m2 [expr {$x_rng - 0.16}] [expr {$top - 0.3}] [expr {$x_rng + 0.16}] $top
+pin ibd    m2 [expr {$x_a - 0.16}] [expr {$top - 0.3}] [expr {$x_a + 0.16}] $top
 
 # ============================================================================
 # Output
