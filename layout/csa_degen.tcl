@@ -182,7 +182,7 @@ set y_source [expr {($r20_top + $r5_bottom) / 2.0}]
 set y_join   [expr {min($y_source, $plate_mid)}]
 foreach {i side} {1 -1 2 1} {
     set x $strip($i)
-    rect m1 [expr {$x - 0.5}] [expr {$r20_top - 0.5}] [expr {$x + 0.5}] [expr {$r5_bottom + 0.5}]
+    rect m1 [expr {$x - 0.25}] [expr {$r20_top - 0.5}] [expr {$x + 0.25}] [expr {$r5_bottom + 0.5}]
     via1 $x $y_source
     via2 $x $y_source
     via3 $x $y_source

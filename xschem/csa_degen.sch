@@ -27,20 +27,20 @@ C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R20P W=2 L=2.78 model=res_high_
 C {lab_pin.sym} 0 220 0 1 {name=l7 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 0 280 0 1 {name=l8 sig_type=std_logic lab=mp}
 C {lab_pin.sym} -20 250 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {0.60 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 30 210 0 0 0.2 0.2 {}
+T {0.65 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 30 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R20N W=2 L=2.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 220 0 1 {name=l10 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 400 280 0 1 {name=l11 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 250 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {0.60 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 430 210 0 0 0.2 0.2 {}
+T {0.65 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 430 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 250 0 0 {name=CPP W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 1 {name=l13 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 800 280 0 1 {name=l14 sig_type=std_logic lab=mp}
-T {C_P 0.85 pF, lifts 20 V/V to meet 5 V/V} 830 210 0 0 0.2 0.2 {}
+T {C_P 1.17 pF, lifts 20 V/V to meet 5 V/V} 830 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CPN W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 1 {name=l15 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1200 280 0 1 {name=l16 sig_type=std_logic lab=mn}
-T {C_P 0.85 pF, lifts 20 V/V to meet 5 V/V} 1230 210 0 0 0.2 0.2 {}
+T {C_P 1.17 pF, lifts 20 V/V to meet 5 V/V} 1230 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MSW L=0.35 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l17 sig_type=std_logic lab=mn}
 C {lab_pin.sym} -20 500 0 0 {name=l18 sig_type=std_logic lab=gate}

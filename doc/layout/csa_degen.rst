@@ -72,7 +72,9 @@ of it.
 The estimated wire load Cw_gate is gone from the schematic, because the
 extracted layout now supplies the load on the switch gate. The terminals of
 CPN are exchanged so that its top plate is on sn, as CPP's is on sp, which
-changes no value in a schematic run. No device changed size. The extracted
+changes no value in a schematic run. The notes beside R20 and C_P now read
+0.65 kOhm and 1.17 pF, the values of the kit's models at the drawn sizes.
+No device changed size. The extracted
 resistor lengths equal the drawn ones (20.06 um and 2.78 um), and every
 dummy is shorted, so none is added to the schematic.
 
@@ -94,13 +96,13 @@ sn. The capacitance between the plates of C_P is left out of the table.
      - Total
      - Budget
    * - sp
-     - 4.65
-     - sn 0.69
+     - 4.66
+     - sn 0.68
      - 5.35
      - about 10
    * - sn
-     - 4.68
-     - sp 0.69
+     - 4.69
+     - sp 0.68
      - 5.38
      - about 10
    * - mp
@@ -124,7 +126,7 @@ sn. The capacitance between the plates of C_P is left out of the table.
      - 10.95
      - 10 (former Cw_gate)
 
-Of the 4.65 fF on sp, about 2.5 fF is the fringe of the top plate of C_P.
+Of the 4.66 fF on sp, about 2.5 fF is the fringe of the top plate of C_P.
 Of the 18 fF on mp, about 12.9 fF is the bottom plate, which is set by the
 size of C_P. ct carries the n-well of MSW. Note that the extraction rules
 also count the overlap of the met4 top plate over the met3 bottom plate
@@ -203,7 +205,7 @@ commands with ``--schematic``.
    * - tt, 0 V, extracted
      - 200.9
      - 216.5
-     - 1.078
+     - 1.077
      - 0.34
      - 0.55
    * - tt, 0.2 V, schematic
