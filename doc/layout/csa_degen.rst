@@ -74,9 +74,9 @@ extracted layout now supplies the load on the switch gate. The terminals of
 CPN are exchanged so that its top plate is on sn, as CPP's is on sp, which
 changes no value in a schematic run. The notes beside R20 and C_P now read
 0.65 kOhm and 1.17 pF, the values of the kit's models at the drawn sizes.
-No device changed size. The extracted
-resistor lengths equal the drawn ones (20.06 um and 2.78 um), and every
-dummy is shorted, so none is added to the schematic.
+No device changed size. The extracted resistor lengths equal the drawn ones
+(20.06 um and 2.78 um), and every dummy is shorted, so none is added to the
+schematic.
 
 4 Extracted capacitance
 =======================
@@ -136,8 +136,9 @@ model of the MIM already holds, so the extracted C_P reads about 4.5% high.
 5 Resistance ratio
 ==================
 
-The row of this cell, degen_ratio, is the ratio of the sp-sn resistance in the 5 V/V range
-to that in the 20 V/V range, switch included, printed by the degen bench.
+The row of this cell, degen_ratio, is the ratio of the sp-sn resistance in
+the 5 V/V range to that in the 20 V/V range, switch included, printed by the
+degen bench.
 Two copies of the pair's devices on 200 uA tails hold sp and sn at the
 pair's operating point, and ibd sinks 10 uA as csa_bias does. The ratio is
 5.98 at tt on the schematic and sets the 4:1 ratio of the gains. With
