@@ -3,9 +3,8 @@
 * ----------------------------------------------------------------------------
 * measure.bias writes csa_core_open, the core with the loop probe xloop at
 * the gate of Mfollow in csa_bias, and includes this file after it. Every
-* bias output feeds its own block, as in csa_core.
-
-.param vdd=1.8 vcm=0.1
+* bias output feeds its own block, as in csa_core. vdd and vcm come from the
+* corner's header.
 
 * supply
 vsup   vdd 0 {vdd}
@@ -34,6 +33,9 @@ cinn_c outn 0 70f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+op
+print v(vdd)
 
 alterparam loop_vac=1
 alterparam loop_iac=0

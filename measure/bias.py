@@ -24,6 +24,7 @@ GATE = 1
 DRIVEN = "drive_loop"
 TROUBLE = re.compile(r"error|singular|abort|too small|not found|failed|fatal", re.IGNORECASE)
 BENIGN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
+SUPPLY = re.compile(r"^v\(vdd\) = (\S+)$")
 
 
 # ============================================================================
@@ -140,6 +141,17 @@ def check_log(text):
             raise MeasureError(f"ngspice: {line[:100]}")
 
 
+def check_supply(text, expected):
+    """The run's supply must be the corner's, so no bench line overrides it."""
+    values = [float(match.group(1)) for match in map(SUPPLY.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise MeasureError(f"the run printed v(vdd) {len(values)} times, expected once")
+    if expected is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    if abs(values[0] - float(expected)) > 1e-6:
+        raise MeasureError(f"the run's supply is {values[0]:.4g} V, the corner's {expected} V")
+
+
 def ref_margin(folder):
     vectors = ["probe_voltage", "probe_current"]
     voltage_run = read_waves(folder / "loop_v.txt", "frequency", complex=vectors)
@@ -176,6 +188,7 @@ def run():
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with code {result.returncode}")
     check_log(result.stdout + result.stderr)
+    check_supply(result.stdout, os.environ.get("SIGNOFF_VDD"))
     return ref_margin(folder)
 
 

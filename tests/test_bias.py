@@ -170,3 +170,18 @@ def test_command_without_run_folder_fails():
 def test_ngspice_error_fails():
     with pytest.raises(MeasureError, match="ngspice"):
         bias.check_log("Circuit: x\nError: unknown subckt: csa_bias_open\n")
+
+
+def test_supply_of_the_corner_passes():
+    bias.check_supply("Circuit: x\nv(vdd) = 1.620000e+00\n", "1.62")
+
+
+@pytest.mark.parametrize("text, expected, message", [
+    ("v(vdd) = 1.800000e+00\n", "1.62", "supply is 1.8 V"),
+    ("no supply here\n", "1.62", "0 times"),
+    ("v(vdd) = 1.62\nv(vdd) = 1.62\n", "1.62", "2 times"),
+    ("v(vdd) = 1.62\n", None, "SIGNOFF_VDD is not set"),
+])
+def test_wrong_or_missing_supply_fails(text, expected, message):
+    with pytest.raises(MeasureError, match=message):
+        bias.check_supply(text, expected)
