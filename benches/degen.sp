@@ -1,6 +1,7 @@
 * degen.sp   Source-to-source resistance of csa_degen in both ranges
 * ----------------------------------------------------------------------------
-* Two copies of the pair's devices on 200 uA tails hold sp and sn where the
+* Two copies of the pair's devices on 200 uA tails, in their well on ct,
+* hold sp and sn where the
 * amplifier holds them at each corner. The resistance is taken from the
 * change of current and voltage between two input levels 20 mV apart.
 
@@ -24,14 +25,14 @@ rinn   ginn_s ginn 100
 vx     xd 0 0.6
 itp    vdd sp 200u
 itn    vdd sn 200u
-xmp    xd ginp sp sp sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
+xmp    xd ginp sp ct sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
 +      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmn    xd ginn sn sn sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
+xmn    xd ginn sn ct sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
 +      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 * the cell, with an ammeter on sp
 vmsp   sp spc 0
-xdut   vdd 0 spc sn rng5_b ibd  csa_degen
+xdut   vdd 0 spc sn rng5_b ibd ct  csa_degen
 
 .control
 * 20 V/V range, switch on

@@ -30,10 +30,10 @@ vt1    trim_1 0 0
 vt0    trim_0 0 0
 
 * the core, opened at the pair's drains and at vcmc
-xpair  vdd 0 inp inn sp sn xpd xnd ibp                                 csa_pair
+xpair  vdd 0 inp inn sp sn xpd xnd ibp ct                              csa_pair
 vmp    xpd xp 0
 vmn    xnd xn 0
-xdegen vdd 0 sp sn rng5_b ibd                                          csa_degen
+xdegen vdd 0 sp sn rng5_b ibd ct                                       csa_degen
 xtia   vdd 0 xp xn tp tn ibt vcmc_t                                    csa_tia
 xsf    vdd 0 tp tn outp outn ibs                                       csa_sf
 xcmfb  vdd 0 outp outn vcmc ibc                                        csa_cmfb

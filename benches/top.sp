@@ -1,60 +1,9 @@
 * top.sp   Whole amplifier with its control logic on a sense ramp
 * ----------------------------------------------------------------------------
-* The input ramps through 20 mV in the 20 V/V range, range_req then asks
-* for 5 V/V, the logic changes range on the next cycle_start, and the input
-* ramps back through 50 mV. The marker fit is high where the output has
-* settled and the ramp is fitted.
+* Both trim codes are zero.
 
-.include ../spice/csa.spice
+.param vdd=1.8 vcm=0.1 code20=0 code5=0
 
-.param vdd=1.8 vcm=0.1
-
-* supply
-vsup   vdd 0 {vdd}
-
-* sense ramp through 100 Ohm and 50 fF of routing
-vinp   sinp 0 pwl(0 {vcm-5m} 0.2u {vcm-5m} 0.7u {vcm+5m} 1.1u {vcm+5m} 1.6u {vcm-20m} 1.7u {vcm-20m})
-vinn   sinn 0 pwl(0 {vcm+5m} 0.2u {vcm+5m} 0.7u {vcm-5m} 1.1u {vcm-5m} 1.6u {vcm+20m} 1.7u {vcm+20m})
-rinp   sinp inp 100
-rinn   sinn inn 100
-cinp   inp 0 50f
-cinn   inn 0 50f
-
-* logic inputs through kit buffers: 50 MHz clock, a switching cycle of
-* 200 ns, reset released at 40 ns, range_req raised at 0.72 us
-vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
-vcyc   cyc_s 0 pulse(0 {vdd} 170n 0.2n 0.2n 19.8n 200n)
-vrst   rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
-vreq   req_s 0 pwl(0 0 0.72u 0 0.7202u {vdd})
-xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
-xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
-xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
-xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
-
-* trim codes held at zero
-vtrim  trim_zero 0 0
-
-xdut   vdd 0 inp inn outp outn range_req clk cycle_start rst_n
-+ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
-+ trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero range_act  csa
-
-* comparator inputs
-cinp_c outp 0 70f
-cinn_c outn 0 70f
-
-* fit windows
-vfit   fit 0 pwl(0 0 0.25u 0 0.2501u 1 0.68u 1 0.6801u 0 1.15u 0 1.1501u 1 1.58u 1 1.5801u 0)
-
-.control
-set wr_singlescale
-set wr_vecnames
-save sinp sinn outp outn range_act fit
-tran 0.1n 1.7u 0 0.2n
-let vin = v(sinp) - v(sinn)
-let vod = v(outp) - v(outn)
-let rng = v(range_act)
-let fit = v(fit)
-wrdata top.txt vin vod rng fit
-.endc
+.include range_fixture.sp
 
 .end

@@ -2,8 +2,10 @@
 # csa_degen.tcl   Layout of the switched source degeneration
 # ----------------------------------------------------------------------------
 
-# C_P plate side (um)
-set plate 24
+# C_P plate side and the lengths of R5 and R20 (um)
+set plate 28
+set l5    15.55
+set l20   1.85
 
 set cell csa_degen
 file delete -force $cell.mag
@@ -152,30 +154,32 @@ set top_left   [expr {$edge + 0.395}]
 # the cell's axis, so R5P+R5N and R20P+R20N share one centroid and their
 # ratio, which sets the ratio of the gains, does not see a gradient.
 
-# Row centres from the generated half heights (3.67 um and 12.31 um), and
-# the centres of the end contacts from each row's centre
-set y20 [expr {$edge + 3.67}]
-set y5  [expr {$edge + 7.34 + 1.2 + 12.31}]
+# Row centres from the generated half heights (half the length and 2.28 um),
+# and the centres of the end contacts from each row's centre
+set half20 [expr {$l20 / 2.0 + 2.28}]
+set half5  [expr {$l5 / 2.0 + 2.28}]
+set y20 [expr {$edge + $half20}]
+set y5  [expr {$edge + 2 * $half20 + 1.2 + $half5}]
 
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R20 w 2.0 wmin 2.0 l 2.78 \
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R20 w 2.0 wmin 2.0 l $l20 \
     nx 4 m 1 guard 0
 select cell R20
-move to ${res_left}um [expr {$y20 - 3.67}]um
+move to ${res_left}um [expr {$y20 - $half20}]um
 
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R5 w 2.0 wmin 2.0 l 20.06 \
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 R5 w 2.0 wmin 2.0 l $l5 \
     nx 4 m 1 guard 0
 select cell R5
-move to ${res_left}um [expr {$y5 - 12.31}]um
+move to ${res_left}um [expr {$y5 - $half5}]um
 
 for {set i 0} {$i < 4} {incr i} {
     set strip($i) [expr {$xc + ($i - 1.5) * $pitch}]
 }
-set r20_bottom [expr {$y20 - 2.3875}]
-set r20_top    [expr {$y20 + 2.3875}]
-set r5_bottom  [expr {$y5 - 11.0275}]
-set r5_top     [expr {$y5 + 11.0275}]
+set r20_bottom [expr {$y20 - $l20 / 2.0 - 0.9975}]
+set r20_top    [expr {$y20 + $l20 / 2.0 + 0.9975}]
+set r5_bottom  [expr {$y5 - $l5 / 2.0 - 0.9975}]
+set r5_top     [expr {$y5 + $l5 / 2.0 + 0.9975}]
 
 # sp and sn: R20 to R5, then up to the top plate of C_P
 set y_source [expr {($r20_top + $r5_bottom) / 2.0}]
@@ -206,9 +210,12 @@ foreach {i side} {1 -1 2 1} {
     }
 }
 
-# ct: far ends of R5
+# ct: far ends of R5, out to the left edge on met2 above C_P for the pair's
+# well
 set y_ct [expr {$r5_top + 0.1}]
 rect m1 [expr {$strip(1) - 0.5}] [expr {$y_ct - 0.5}] [expr {$strip(2) + 0.5}] [expr {$y_ct + 0.5}]
+via1 $strip(1) $y_ct
+rect m2 0 [expr {$y_ct - 0.16}] $strip(1) [expr {$y_ct + 0.16}]
 
 # Dummies to vss, through a spine on each side down to the ring
 foreach {i spine} [list 0 [expr {$res_left - 0.9}] 3 [expr {$core - $res_left + 0.5}]] {
@@ -226,7 +233,7 @@ foreach {i spine} [list 0 [expr {$res_left - 0.9}] 3 [expr {$core - $res_left + 
 # MSW sits in its own n-well, tied to ct by the tap row below it and one
 # strap from the centre tap of R5.
 
-set well_bottom [expr {$y5 + 12.31 + 1.24}]
+set well_bottom [expr {$y5 + $half5 + 1.24}]
 set tap_bottom  [expr {$well_bottom + 0.2}]
 set tap_top     [expr {$tap_bottom + 0.6}]
 set msw_top     [expr {$tap_top + 0.6 + 10.0}]
@@ -396,6 +403,7 @@ rect m2 [expr {$x_vss - 0.16}] [expr {$height - $ring / 2.0 - 0.19}] [expr {$x_v
 set out 0.125
 set top [expr {$height + $out}]
 rect m4 -$out [expr {$plate_mid - 0.25}] [expr {$top_left + 0.5}] [expr {$plate_mid + 0.25}]
+rect m2 -$out [expr {$y_ct - 0.16}] 0 [expr {$y_ct + 0.16}]
 rect m4 [expr {$core - $top_left - 0.5}] [expr {$plate_mid - 0.25}] [expr {$width + $out}] [expr {$plate_mid + 0.25}]
 foreach x [list $x_vdd $x_vss $x_rng $x_a] {
     rect m2 [expr {$x - 0.16}] [expr {$height - 0.3}] [expr {$x + 0.16}] $top
@@ -407,6 +415,7 @@ pin sp     m4 -$out [expr {$plate_mid - 0.25}] [expr {0.3 - $out}] [expr {$plate
 pin sn     m4 [expr {$width + $out - 0.3}] [expr {$plate_mid - 0.25}] [expr {$width + $out}] [expr {$plate_mid + 0.25}]
 pin rng5_b m2 [expr {$x_rng - 0.16}] [expr {$top - 0.3}] [expr {$x_rng + 0.16}] $top
 pin ibd    m2 [expr {$x_a - 0.16}] [expr {$top - 0.3}] [expr {$x_a + 0.16}] $top
+pin ct     m2 -$out [expr {$y_ct - 0.16}] [expr {0.3 - $out}] [expr {$y_ct + 0.16}]
 
 # ============================================================================
 # Output

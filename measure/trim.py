@@ -290,7 +290,8 @@ def environment_file(name):
     return path
 
 
-def run():
+def with_bench(work):
+    """Run work(bench) in one ngspice session on the corner's netlist."""
     folder = environment_file("SIGNOFF_DIR")
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
@@ -301,20 +302,35 @@ def run():
         raise TrimError(f"the code is chosen at 27 C, SIGNOFF_TEMP is {temperature}")
 
     deck = write_deck(folder, header, netlist, FIXTURE.resolve())
-    results = {}
     with open(folder / POINTS, "w") as points:
         points.write("rng  code  s   m  temp      vid                  vod                   vf\n")
         session = Session(folder, deck.name)
         try:
-            bench = Bench(session, points)
-            for name, rng in RANGES:
-                results[name] = trim_range(bench, rng)
-            bench.check_monitor()
+            results = work(Bench(session, points))
         except BaseException:
             session.kill()
             raise
         session.close()
     return results
+
+
+def trim_both(bench):
+    results = {name: trim_range(bench, rng) for name, rng in RANGES}
+    bench.check_monitor()
+    return results
+
+
+def chosen_codes(bench):
+    """Each range's code at 27 C, with its offsets before and after, in V."""
+    results = {}
+    for name, rng in RANGES:
+        code, offsets = search_code(lambda code: bench.offset(rng, code))
+        results[name] = {"code": code, "offset": offsets[0], "trim_27": abs(offsets[code])}
+    return results
+
+
+def run():
+    return with_bench(trim_both)
 
 
 def main():

@@ -7,8 +7,8 @@
 .subckt csa_core vdd vss inp inn outp outn rng5 rng5_b trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
 
 * signal path
-xpair   vdd vss inp inn sp sn xp xn ibp                                  csa_pair
-xdegen  vdd vss sp sn rng5_b ibd                                      csa_degen
+xpair   vdd vss inp inn sp sn xp xn ibp ct                               csa_pair
+xdegen  vdd vss sp sn rng5_b ibd ct                                   csa_degen
 xtia    vdd vss xp xn tp tn ibt vcmc                                  csa_tia
 xsf     vdd vss tp tn outp outn ibs                                   csa_sf
 xcmfb   vdd vss outp outn vcmc ibc                                    csa_cmfb
@@ -20,6 +20,7 @@ xdac    vdd vss xp xn trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 rng5 rng5_b idac
 * wire loads between blocks
 cw_sp   sp   vss  20f
 cw_sn   sn   vss  20f
+cw_ct   ct   vss  20f
 cw_xp   xp   vss  15f
 cw_xn   xn   vss  15f
 cw_vcmc vcmc vss  10f

@@ -13,34 +13,35 @@ C {iopin.sym} -400 -540 0 0 {name=p3 lab=sp}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=sn}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=rng5_b}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=ibd}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5P W=2 L=20.06 model=res_high_po spiceprefix=X mult=1}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=ct}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R5P W=2 L=15.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=ct}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {3.45 kOhm, sets 5 V/V, 1% high at tt} 30 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R5N W=2 L=20.06 model=res_high_po spiceprefix=X mult=1}
+T {2.72 kOhm, sets 5 V/V with the pair on ct} 30 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R5N W=2 L=15.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l4 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 400 30 0 1 {name=l5 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {3.45 kOhm, sets 5 V/V, 1% high at tt} 430 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R20P W=2 L=2.78 model=res_high_po spiceprefix=X mult=1}
+T {2.72 kOhm, sets 5 V/V with the pair on ct} 430 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R20P W=2 L=1.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 1 {name=l7 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 0 280 0 1 {name=l8 sig_type=std_logic lab=mp}
 C {lab_pin.sym} -20 250 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {0.65 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 30 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R20N W=2 L=2.78 model=res_high_po spiceprefix=X mult=1}
+T {0.50 kOhm, with the switch sets 20 V/V} 30 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R20N W=2 L=1.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 220 0 1 {name=l10 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 400 280 0 1 {name=l11 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 250 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {0.65 kOhm, with the switch sets 20 V/V, 1.5% high at tt} 430 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 250 0 0 {name=CPP W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.50 kOhm, with the switch sets 20 V/V} 430 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 250 0 0 {name=CPP W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 1 {name=l13 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 800 280 0 1 {name=l14 sig_type=std_logic lab=mp}
-T {C_P 1.17 pF, lifts 20 V/V to meet 5 V/V} 830 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CPN W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {C_P 1.6 pF, lifts 20 V/V to meet 5 V/V} 830 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CPN W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 1 {name=l15 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1200 280 0 1 {name=l16 sig_type=std_logic lab=mn}
-T {C_P 1.17 pF, lifts 20 V/V to meet 5 V/V} 1230 210 0 0 0.2 0.2 {}
+T {C_P 1.6 pF, lifts 20 V/V to meet 5 V/V} 1230 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MSW L=0.35 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l17 sig_type=std_logic lab=mn}
 C {lab_pin.sym} -20 500 0 0 {name=l18 sig_type=std_logic lab=gate}

@@ -16,6 +16,7 @@ C {iopin.sym} -400 -450 0 0 {name=p6 lab=sn}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=xp}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=xn}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=ibp}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=ct}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
@@ -38,22 +39,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad
 C {lab_pin.sym} 420 280 0 1 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 420 220 0 1 {name=l15 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=sp}
-T {gm 3 mS at 200 uA; L 0.25 for headroom} 460 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=ct}
+T {gm 3 mS at 200 uA; L 0.25 for headroom; well on ct} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MN L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 280 0 1 {name=l17 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 780 250 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 220 0 1 {name=l19 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 820 250 0 1 {name=l20 sig_type=std_logic lab=sn}
-T {gm 3 mS at 200 uA; L 0.25 for headroom} 860 210 0 0 0.2 0.2 {}
-C {capa.sym} 400 500 0 0 {name=Cw_sp m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 820 250 0 1 {name=l20 sig_type=std_logic lab=ct}
+T {gm 3 mS at 200 uA; L 0.25 for headroom; well on ct} 860 210 0 0 0.2 0.2 {}
+C {capa.sym} 400 500 0 0 {name=Cw_sp m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 470 0 1 {name=l21 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 400 530 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {pair well 45 fF and wire} 430 460 0 0 0.2 0.2 {}
-C {capa.sym} 800 500 0 0 {name=Cw_sn m=1 value=50f footprint=1206 device="ceramic capacitor"}
+T {source wiring} 430 460 0 0 0.2 0.2 {}
+C {capa.sym} 800 500 0 0 {name=Cw_sn m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 470 0 1 {name=l23 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 800 530 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {pair well 45 fF and wire} 830 460 0 0 0.2 0.2 {}
+T {source wiring} 830 460 0 0 0.2 0.2 {}
 C {capa.sym} 1200 500 0 0 {name=Cw_xp m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 470 0 1 {name=l25 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1200 530 0 1 {name=l26 sig_type=std_logic lab=vss}
@@ -77,3 +78,7 @@ C {lab_pin.sym} 2800 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 30 0 1 {name=l36 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2780 0 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {20 times RTP, keeps the ratio} 2830 -40 0 0 0.2 0.2 {}
+C {capa.sym} 2000 500 0 0 {name=Cw_ct m=1 value=72f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 470 0 1 {name=l38 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 2000 530 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {shared pair well, 600 um2} 2030 460 0 0 0.2 0.2 {}

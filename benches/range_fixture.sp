@@ -1,0 +1,73 @@
+* ----------------------------------------------------------------------------
+* range_fixture.sp   Whole amplifier on a sense ramp with a range change
+* ----------------------------------------------------------------------------
+* The input ramps through 20 mV in the 20 V/V range, range_req then asks
+* for 5 V/V, the logic changes range on the next cycle_start, and the input
+* ramps back through 50 mV. The marker fit is high where the output has
+* settled and the ramp is fitted. The including deck sets vdd, vcm and the
+* trim codes code20 and code5.
+
+.include ../spice/csa.spice
+
+* supply
+vsup   vdd 0 {vdd}
+
+* sense ramp through 100 Ohm and 50 fF of routing
+vinp   sinp 0 pwl(0 {vcm-5m} 0.2u {vcm-5m} 0.7u {vcm+5m} 1.1u {vcm+5m} 1.6u {vcm-20m} 1.7u {vcm-20m})
+vinn   sinn 0 pwl(0 {vcm+5m} 0.2u {vcm+5m} 0.7u {vcm-5m} 1.1u {vcm-5m} 1.6u {vcm+20m} 1.7u {vcm+20m})
+rinp   sinp inp 100
+rinn   sinn inn 100
+cinp   inp 0 50f
+cinn   inn 0 50f
+
+* logic inputs through kit buffers: 50 MHz clock, a switching cycle of
+* 200 ns, reset released at 40 ns, range_req raised at 0.72 us
+vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
+vcyc   cyc_s 0 pulse(0 {vdd} 170n 0.2n 0.2n 19.8n 200n)
+vrst   rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
+vreq   req_s 0 pwl(0 0 0.72u 0 0.7202u {vdd})
+xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
+xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
+xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
+xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
+
+* trim pins of each range on its signed code
+* A negative code sets trim[5], which lowers outp - outn.
+.param mag20 = {abs(code20)}
+.param mag5  = {abs(code5)}
+vt20_5 trim20_5 0 {code20 < 0 ? vdd : 0}
+vt20_4 trim20_4 0 {(floor(mag20/16) - 2*floor(mag20/32))*vdd}
+vt20_3 trim20_3 0 {(floor(mag20/8) - 2*floor(mag20/16))*vdd}
+vt20_2 trim20_2 0 {(floor(mag20/4) - 2*floor(mag20/8))*vdd}
+vt20_1 trim20_1 0 {(floor(mag20/2) - 2*floor(mag20/4))*vdd}
+vt20_0 trim20_0 0 {(mag20 - 2*floor(mag20/2))*vdd}
+vt5_5  trim5_5  0 {code5 < 0 ? vdd : 0}
+vt5_4  trim5_4  0 {(floor(mag5/16) - 2*floor(mag5/32))*vdd}
+vt5_3  trim5_3  0 {(floor(mag5/8) - 2*floor(mag5/16))*vdd}
+vt5_2  trim5_2  0 {(floor(mag5/4) - 2*floor(mag5/8))*vdd}
+vt5_1  trim5_1  0 {(floor(mag5/2) - 2*floor(mag5/4))*vdd}
+vt5_0  trim5_0  0 {(mag5 - 2*floor(mag5/2))*vdd}
+
+xdut   vdd 0 inp inn outp outn range_req clk cycle_start rst_n
++ trim20_5 trim20_4 trim20_3 trim20_2 trim20_1 trim20_0
++ trim5_5 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0 range_act  csa
+
+* comparator inputs
+cinp_c outp 0 70f
+cinn_c outn 0 70f
+
+* fit windows
+vfit   fit 0 pwl(0 0 0.25u 0 0.2501u 1 0.68u 1 0.6801u 0 1.15u 0 1.1501u 1 1.58u 1 1.5801u 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save sinp sinn outp outn range_act fit
+tran 0.1n 1.7u 0 0.2n
+let vin = v(sinp) - v(sinn)
+let vod = v(outp) - v(outn)
+let rng = v(range_act)
+let fit = v(fit)
+wrdata top.txt vin vod rng fit
+.endc
+
