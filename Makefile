@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layout deps test check-tools unit signoff top offset100 clean
+.PHONY: all netlists layout deps test check-tools unit signoff top offset100 crossings clean
 
 all: netlists ctrl layout
 
@@ -93,6 +93,22 @@ top: deps all
 
 offset100: deps all
 	signoff sim signoff/csa.toml offset --corner tt --samples 100
+
+# Each block's shortest bench at the corners that cross the locked ones, one
+# bench at one corner at a time. The lines that each run prints are kept in
+# build/crossings.
+
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rclow_cold ss_rclow_hot ff_rchigh_cold \
+                    ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := ac tia bias startup top
+
+crossings: deps all
+	mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1; \
+	    grep -E "^($$bench|row) " $(BUILD)/crossings/$$bench-$$corner.log; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)
