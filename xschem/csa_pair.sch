@@ -47,22 +47,6 @@ C {lab_pin.sym} 780 250 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 220 0 1 {name=l19 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 820 250 0 1 {name=l20 sig_type=std_logic lab=ct}
 T {gm 3 mS at 200 uA; L 0.25 for headroom; well on ct} 860 210 0 0 0.2 0.2 {}
-C {capa.sym} 400 500 0 0 {name=Cw_sp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 470 0 1 {name=l21 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 400 530 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {source wiring} 430 460 0 0 0.2 0.2 {}
-C {capa.sym} 800 500 0 0 {name=Cw_sn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 470 0 1 {name=l23 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 800 530 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {source wiring} 830 460 0 0 0.2 0.2 {}
-C {capa.sym} 1200 500 0 0 {name=Cw_xp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 470 0 1 {name=l25 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1200 530 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {route to csa_tia} 1230 460 0 0 0.2 0.2 {}
-C {capa.sym} 1600 500 0 0 {name=Cw_xn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 470 0 1 {name=l27 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 1600 530 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {route to csa_tia} 1630 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RTP W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 30 0 1 {name=l30 sig_type=std_logic lab=stp}
@@ -78,7 +62,3 @@ C {lab_pin.sym} 2800 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 30 0 1 {name=l36 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2780 0 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {20 times RTP, keeps the ratio} 2830 -40 0 0 0.2 0.2 {}
-C {capa.sym} 2000 500 0 0 {name=Cw_ct m=1 value=72f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2000 470 0 1 {name=l38 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 2000 530 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {shared pair well, 600 um2} 2030 460 0 0 0.2 0.2 {}
