@@ -23,25 +23,25 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {10 uA reference, tail density} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=2 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=2 W=200 nf=20 mult=1 ad=29 as=34.8 pd=205.8 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=stp}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {200 uA tail, 400 um2 for matching} 460 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=2 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=2 W=200 nf=20 mult=1 ad=29 as=34.8 pd=205.8 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=stn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {200 uA tail, 400 um2 for matching} 860 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad=52.2 as=43.5 pd=366.96 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 280 0 1 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 420 220 0 1 {name=l15 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=ct}
 T {gm 3 mS at 200 uA; L 0.25 for headroom; well on ct} 460 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MN L=0.25 W=300 nf=20 mult=1 ad=43.5 as=47.85 pd=305.8 ps=336.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 250 0 0 {name=MN L=0.25 W=300 nf=20 mult=1 ad=52.2 as=43.5 pd=366.96 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 280 0 1 {name=l17 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 780 250 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 220 0 1 {name=l19 sig_type=std_logic lab=sn}
