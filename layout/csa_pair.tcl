@@ -142,6 +142,7 @@ set pitch_res 7.56
 
 # y of the diffusion centres of the pair and the two tail rows
 set y_pair    85.84
+set y_ct      [expr {$y_pair - 9.0}]
 set y_sn      [expr {$y_pair - 10.0}]
 set y_sp      [expr {$y_pair - 11.4}]
 set y_upper   [expr {$y_pair - 18.4}]
@@ -271,7 +272,6 @@ foreach name {PDUML PDUMR} {
 # ct port. A ring, because the 15 um fingers are too tall for one row to
 # keep every diffusion within 15 um of a tap.
 
-set y_ct [expr {$y_pair - 9.0}]
 set x_ct [expr {$pair_left - 0.7}]
 tap_ring nsd nsc [expr {$pair_left - 1.0}] [expr {$y_pair - 9.3}] \
     [expr {$pair_right + 1.0}] [expr {$y_pair + 9.1}]
