@@ -485,7 +485,7 @@ vwire m2 $x_gate(2)  $y_inn $top 0.32
 vwire m2 $x_vss -$out [expr {$ring / 2.0}] 0.32
 hwire m3 $y_sp -$out 0 0.4
 hwire m3 $y_sn $width [expr {$width + $out}] 0.4
-hwire m2 $y_ct -$out 0 0.32
+hwire m2 $y_ct -$out $ring 0.32
 hwire m2 $y_channel -$out 0 0.32
 hwire m2 $y_vdd_tap $width [expr {$width + $out}] 0.32
 
