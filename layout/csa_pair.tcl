@@ -40,7 +40,7 @@ proc via3 {x y} {
     pad via3 $x $y 0.32 0.32
 }
 
-# Vertical wire on one layer, as wide as the via pads it joins
+# Straight wires
 proc vwire {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] [expr {min($y1, $y2)}] \
         [expr {$x + $w / 2.0}] [expr {max($y1, $y2)}]
@@ -51,11 +51,11 @@ proc hwire {layer y x1 x2 w} {
         [expr {max($x1, $x2)}] [expr {$y + $w / 2.0}]
 }
 
-# Generate a transistor and move it so that the centre of its diffusion sits
-# at x, y. The generated cell is symmetric in x. Below the diffusion its
-# bounding box reaches 0.5 um for the pair's fingers (gate pads on both
-# sides) and 0.31 um for the long fingers (gate pads on top only).
-proc fet {instance w l nf below x y flip args} {
+# Generate a tail-length transistor and move it so that the centre of its
+# diffusion sits at x, y. The generated cell is symmetric in x, and its
+# bounding box reaches 0.31 um past the diffusion on the side away from the
+# gate pads.
+proc fet {instance w l nf x y flip args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $instance w $w l $l nf $nf \
         {*}$::fet {*}$args
@@ -64,9 +64,9 @@ proc fet {instance w l nf below x y flip args} {
     lassign [box values] x1 y1 x2 y2
     set half [expr {$w / 2.0}]
     if {$flip} {
-        set lly [expr {$y + $half + $below - ($y2 - $y1)}]
+        set lly [expr {$y + $half + 0.31 - ($y2 - $y1)}]
     } else {
-        set lly [expr {$y - $half - $below}]
+        set lly [expr {$y - $half - 0.31}]
     }
     move to [expr {$x - ($x2 - $x1) / 2.0}]um ${lly}um
 }
@@ -191,8 +191,8 @@ rect nwell [expr {$pair_left - 1.3}] [expr {$y_pair - 9.6}] \
     [expr {$pair_right + 1.3}] [expr {$y_pair + 9.4}]
 
 # Stripes stay on li and are collected by met1 bars, drain and source in
-# turn, because met1 along each 15 um stripe would add about 10 fF between
-# the source and drain of each device.
+# turn, because met1 along the 15 um stripes would add its sidewall to the
+# coupling between the source and drain of each device.
 set bar_h 0.38
 for {set g 0} {$g < 4} {incr g} {
     set x0 $x_group($g)
@@ -292,16 +292,16 @@ set x_tail_left  [expr {$xc - $tail_half}]
 set x_tail_right [expr {$xc + $tail_half}]
 
 set tail_fet {full_metal 0 viasrc 0 viadrn 0}
-fet TU0 $w_tail $l_tail 10 0.31 $x_tail_left  $y_upper 1 {*}$tail_fet
-fet TU1 $w_tail $l_tail 10 0.31 $x_tail_right $y_upper 1 {*}$tail_fet
-fet TL0 $w_tail $l_tail 10 0.31 $x_tail_left  $y_lower 0 {*}$tail_fet
-fet TL1 $w_tail $l_tail 10 0.31 $x_tail_right $y_lower 0 {*}$tail_fet
-fet TUDL $w_tail $l_tail 2 0.31 [expr {$xc - $tail_dummy}] $y_upper 1
-fet TUDR $w_tail $l_tail 2 0.31 [expr {$xc + $tail_dummy}] $y_upper 1
-fet TLDL $w_tail $l_tail 2 0.31 [expr {$xc - $tail_dummy}] $y_lower 0
-fet TLDR $w_tail $l_tail 2 0.31 [expr {$xc + $tail_dummy}] $y_lower 0
+fet TU0 $w_tail $l_tail 10 $x_tail_left  $y_upper 1 {*}$tail_fet
+fet TU1 $w_tail $l_tail 10 $x_tail_right $y_upper 1 {*}$tail_fet
+fet TL0 $w_tail $l_tail 10 $x_tail_left  $y_lower 0 {*}$tail_fet
+fet TL1 $w_tail $l_tail 10 $x_tail_right $y_lower 0 {*}$tail_fet
+fet TUDL $w_tail $l_tail 2 [expr {$xc - $tail_dummy}] $y_upper 1
+fet TUDR $w_tail $l_tail 2 [expr {$xc + $tail_dummy}] $y_upper 1
+fet TLDL $w_tail $l_tail 2 [expr {$xc - $tail_dummy}] $y_lower 0
+fet TLDR $w_tail $l_tail 2 [expr {$xc + $tail_dummy}] $y_lower 0
 set x_bias [expr {$xc + $tail_dummy + 2.435 + 0.6 + 1.29}]
-fet MBIAS $w_tail $l_tail 1 0.31 $x_bias $y_lower 0
+fet MBIAS $w_tail $l_tail 1 $x_bias $y_lower 0
 
 proc tail_x {x0 k} { return [expr {$x0 - 11.45 + $k * $::pitch_tail}] }
 
@@ -311,10 +311,10 @@ set tail_well_left   [expr {$xc - $tail_dummy - 2.435 - 1.3}]
 set tail_well_right  [expr {$x_bias + 1.29 + 1.3}]
 rect nwell $tail_well_left $tail_well_bottom $tail_well_right $tail_well_top
 
-# The tail stripes stay on li as well: met1 along them would add about
-# 8 fF between each source node and ibp. Four met1 bars per group, drain and
-# source in turn, and a met2 spine joins the two bars of each net under its
-# riser or faller.
+# The tail stripes stay on li as well, because met1 along them added about
+# 3 fF from each source node to ibp and stp. Four met1 bars per group, drain
+# and source in turn, and a met2 spine joins the two bars of each net under
+# its riser or faller.
 set tails {
     TU0 upper left  sp stp -5.5 -20.0
     TU1 upper right sn stn  5.5  20.0
@@ -420,9 +420,9 @@ vwire m2 $x_vdd $head_bottom $y_vdd_tap 0.32
 
 # dummies: top head down to the bottom head on met2
 foreach i {0 9} {
-    via1 $strip($i) [expr {$y_res + 21.5}]
+    via1 $strip($i) $head_top
     via1 $strip($i) [expr {$y_res - 21.0}]
-    vwire m2 $strip($i) [expr {$y_res - 21.0}] [expr {$y_res + 21.5}] 0.32
+    vwire m2 $strip($i) [expr {$y_res - 21.0}] $head_top 0.32
 }
 
 # stp and stn along the top heads
@@ -467,7 +467,7 @@ tap_row psd psc 0 [expr {$height - $ring}] $width $height
 tap_row psd psc 0 0 $ring $height
 tap_row psd psc [expr {$width - $ring}] 0 $width $height
 
-set x_vss [expr {$xc}]
+set x_vss $xc
 via1 $x_vss [expr {$ring / 2.0}]
 
 # ============================================================================
