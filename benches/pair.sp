@@ -80,8 +80,6 @@ xrtp   stpr vdd 0 sky130_fd_pr__res_high_po W=28.3 L=41
 xrtn   stnr vdd 0 sky130_fd_pr__res_high_po W=28.3 L=41
 
 .control
-op
-print v(sp) v(sn) v(ct) v(spr)
 ac lin 1 100meg 100meg
 let w = 2 * pi * 100e6
 let c_sp = imag(1u / v(sp)) / w * 1e15
