@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layout deps test check-tools unit signoff top offset100 crossings clean
+.PHONY: all netlists layout views deps test check-tools unit signoff top offset100 crossings clean
 
 all: netlists ctrl layout
 
@@ -44,6 +44,12 @@ $(BUILD)/xschem $(BUILD)/layout $(HOME)/.xschem:
 # scripts run inside build/layout and save under the bare cell name.
 
 layout: $(LAYOUTS)
+
+# Pictures of the drawn cells for the datasheet, committed with their script
+views: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	    python3 scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png || exit 1; \
+	done
 
 $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	rm -f $@
