@@ -88,8 +88,8 @@ the xschem netlists with estimated wire loads.
    * - 8
      - The planted body-tie fault would not fail the ac rows
      - Minor
-     - The fault is to be declared against function_tt
-     - Not built yet; on the pending list
+     - The fault is declared against function_tt
+     - Fault pair_well_vdd
    * - 9
      - The switch charge moves the output common mode at every range change
      - Minor
@@ -103,3 +103,103 @@ the xschem netlists with estimated wire loads.
        datasheet's port table states it
      - The trim bench's search reads the sign from the transistors; the
        model bench's check of one code of each sign is not built yet
+
+2 Review of the first cut
+=========================
+
+The first cut, which met every transistor row on the schematic, was reviewed
+by reading its netlists, benches and waveforms and by a few extra runs, before
+the core was drawn. The rows below continue the numbering above. Runs named
+"extracted" simulate csa_pair, csa_degen and csa_tia from their drawn
+layouts (capacitance-only extraction) and the other cells as schematics.
+
+.. list-table:: Review findings of the first cut
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 11
+     - The source nodes leave no room for the layout's capacitance: 75 fF
+       more on each gave peak_5 of 1.25 dB and bw_ratio of 1.23 at ss_cold,
+       vcm 0.2 V, and 50 fF more on xp and xn takes K at ff_hot near 0.75
+     - Serious
+     - The pair's well moved to ct (row 15), C_P grew to 1.6 pF for the
+       drawn degeneration, and the drawn cells keep their stripes on li
+       where the nets differ. C_X is re-tuned by what extraction adds at xp
+       and xn
+     - ac and tia at every corner, extracted; own rows pair_source_cap,
+       degen_ratio and the cell row of csa_tia in each drawn cell's
+       configuration
+   * - 12
+     - The start-up row read the supply current, which settles before the
+       DAC reference does
+     - Serious
+     - startup reads every output current of csa_bias, idac included, and
+       start_us is the latest of them to stay within 1% of its final value,
+       for both ramps; start_dac_us is printed too
+     - Row startup at every corner
+   * - 13
+     - The V/R reference loop of csa_bias had no stability figure
+     - Serious
+     - Bench bias opens the loop at the gate of Mfollow with the loop probe,
+       in a copy of the netlist that the run itself writes, with every bias
+       output loaded as in csa_core. The loop had 81 to 85 degrees on the
+       schematic, so nothing in csa_bias changed
+     - Row ref_pm at every corner
+   * - 14
+     - A circuit fault planted in a drawn cell's schematic is caught only by
+       LVS
+     - Minor
+     - The pair's well fault is planted in the schematic and the layout
+       script together
+     - Fault pair_well_vdd
+   * - 15
+     - The range-change bench repeated the top bench and the trim search in
+       the control language, with another tie rule
+     - Minor
+     - top and switch share benches/range_fixture.sp, and switch is a
+       command bench that takes each range's code from measure.trim's search
+     - Own row switch_error
+   * - 16
+     - A pair well on ct costs the 5 V/V range more gain than the 20 V/V
+       range, and both ties have a capacitance cost
+     - Serious
+     - Both ties were run on the schematic with the planned loads (failure
+       note on the pair's wells on its own sources). The well on ct halved
+       peak_5 at ss_cold, vcm 0.2 V, for about 10% of bandwidth and one
+       point of gain error, and was kept. Both ranges were re-centred (R5
+       15.55 um, R20 1.85 um); the offset does not grow once they are
+     - ac at ss_cold, function_tt and function at every corner
+   * - 17
+     - Interdigitated groups on one diffusion would merge the pair's nets
+     - Serious
+     - Every group of the pair, the tails, the sinks and the cascodes has
+       its own diffusion; only devices that share a terminal share a stripe
+     - LVS of csa_pair and csa_tia
+   * - 18
+     - Drawn cells deal new samples of the fixed seed, and the 5 V/V sigma
+       was 2.33 mV on 100 samples
+     - Serious
+     - Tail and sink resistors of twice the area, and wider steered sinks
+       over 1.5 kOhm, brought the 100-sample sigma to 2.22 mV. The 1.9 mV
+       margin was not reached: each further attempt failed a binding row
+       through the tails' headroom at ss_cold or the sinks' at ff_hot
+       (failure note on the 5 V/V offset margin)
+     - make offset100; rows offset_sigma_5 and offset_sigma_20, extracted
+   * - 19
+     - The body fault's effect depends on the well tie
+     - Minor
+     - With the well on ct, the fault ties it to vdd, which raises both
+       gains by about 7.5% and fails function_tt (9.9% against 3%)
+     - Fault pair_well_vdd
+   * - 20
+     - A label on the well would let the layout fault escape
+     - Minor
+     - Ports are labelled on metal at the cell's edge, and each well reaches
+       its net through its own tap ring and one strap
+     - Fault pair_no_tap fails LVS of csa_pair
+
