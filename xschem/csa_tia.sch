@@ -135,14 +135,6 @@ C {lab_pin.sym} 1180 1250 0 0 {name=l76 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1220 1280 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1250 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {density of MAP, so V_DS(M_A) = V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
-C {capa.sym} 1600 0 0 0 {name=Cw_tp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 1 {name=l79 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 1600 30 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {route to csa_sf} 1630 -40 0 0 0.2 0.2 {}
-C {capa.sym} 1600 250 0 0 {name=Cw_tn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 220 0 1 {name=l81 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1600 280 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {route to csa_sf} 1630 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 500 0 0 {name=RSP W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 470 0 1 {name=l83 sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 2400 530 0 1 {name=l84 sig_type=std_logic lab=vss}
