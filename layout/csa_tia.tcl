@@ -68,12 +68,18 @@ proc grid {value} {
 set fet {guard 0 full_metal 1 diffcov 100 polycov 100 topc 1 botc 1 \
     viasrc 100 viadrn 100 viagate 100}
 
+# Stripes left on li, for the devices on xp, xn, tp, tn, cp and cn: m1 along
+# every stripe of a 0.15 um device adds about 10 fF between its drain and
+# source, and m1 beside the sinks' gates couples nb into xp and xn.
+set fet_li [dict merge $fet {full_metal 0 viasrc 0 viadrn 0}]
+
 # A generated transistor, placed with its diffusion centred on x and y. The
 # stripe pitch is L + 0.29 um, except that fingers of 0.15 um alternate their
 # gate contacts and need 0.48 um.
-proc mos {instance model w l nf x y} {
+proc mos {instance model w l nf x y {options ""}} {
+    if {$options eq ""} { set options $::fet }
     box 0 0 0 0
-    magic::gencell sky130::$model $instance w $w l $l nf $nf {*}$::fet
+    magic::gencell sky130::$model $instance w $w l $l nf $nf {*}$options
     lassign [bbox $instance] x1 y1 x2 y2
     select cell $instance
     move to [grid [expr {$x - ($x2 - $x1) / 2.0}]]um [grid [expr {$y - ($y2 - $y1) / 2.0}]]um
@@ -82,7 +88,8 @@ proc mos {instance model w l nf x y} {
     set pmos [string match *pfet* $model]
     set ::dev($instance) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
         gate [expr {$pmos ? 0.32 : 0.275}] \
-        half [expr {max($l / 2.0 - 0.02, 0.145)}]]
+        half [expr {max($l / 2.0 - 0.02, 0.145)}] \
+        li [expr {![dict get $options full_metal]}]]
 }
 
 proc get {instance key} {
@@ -102,6 +109,13 @@ proc top {instance} { return [expr {[get $instance y] + [get $instance w] / 2.0}
 proc bottom {instance} { return [expr {[get $instance y] - [get $instance w] / 2.0}] }
 proc left {instance} { return [expr {[stripe $instance 0] - 0.145}] }
 proc right {instance} { return [expr {[stripe $instance [get $instance nf]] + 0.145}] }
+
+# Landing on stripe k at height y, through mcon, m1 and via1 to m2
+proc stripe_via {instance k y} {
+    set x [stripe $instance $k]
+    if {[get $instance li]} { pad mcon $x $y 0.17 0.17 }
+    via1 $x $y
+}
 
 # Centre of the top or bottom row of gate contacts
 proc gate_y {instance side} {
@@ -123,9 +137,11 @@ proc stripe_to_gate {instance k f side} {
     set xf [finger $instance $f]
     set y [gate_y $instance $side]
     if {$side eq "top"} {
-        rect m1 [expr {$x - 0.115}] [top $instance] [expr {$x + 0.115}] [expr {$y + 0.115}]
+        rect m1 [expr {$x - 0.115}] [expr {[top $instance] - 0.5}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+        if {[get $instance li]} { pad mcon $x [expr {[top $instance] - 0.3}] 0.17 0.17 }
     } else {
-        rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [bottom $instance]
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {[bottom $instance] + 0.5}]
+        if {[get $instance li]} { pad mcon $x [expr {[bottom $instance] + 0.3}] 0.17 0.17 }
     }
     rect m1 [expr {min($x, $xf)}] [expr {$y - 0.115}] [expr {max($x, $xf)}] [expr {$y + 0.115}]
 }
@@ -135,7 +151,7 @@ proc dummy_tie {instance ytie} {
     rect m1 [expr {[left $instance] + 0.03}] [top $instance] \
         [expr {[right $instance] - 0.03}] [expr {[gate_y $instance top] + 0.115}]
     for {set k 0} {$k <= [get $instance nf]} {incr k} {
-        via1 [stripe $instance $k] $ytie
+        stripe_via $instance $k $ytie
     }
 }
 
@@ -293,7 +309,7 @@ foreach name {MQA0 MQB MQA1} {
     set drain [expr {[string match MQA* $name] ? $y_mq_xp : $y_mq_xn}]
     set source [expr {[string match MQA* $name] ? $y_mq_sqp : $y_mq_sqn}]
     for {set k 0} {$k <= $nf} {incr k} {
-        via1 [stripe $name $k] [expr {$k % 2 ? $drain : $source}]
+        stripe_via $name $k [expr {$k % 2 ? $drain : $source}]
     }
 }
 dummy_tie MQD0 $y_mq_vss
@@ -354,7 +370,8 @@ proc sink_row {row y x groups} {
     foreach {side nf} $groups {
         set name MS${row}$side[llength $names]
         set w [span $nf $::ms_p]
-        mos $name sky130_fd_pr__nfet_01v8 $::ms_w $::ms_l $nf [expr {$x + $w / 2.0}] $y
+        set options [expr {$side eq "D" ? $::fet : $::fet_li}]
+        mos $name sky130_fd_pr__nfet_01v8 $::ms_w $::ms_l $nf [expr {$x + $w / 2.0}] $y $options
         lappend names $name
         set x [expr {$x + $w + $::gap}]
     }
@@ -381,7 +398,7 @@ foreach row [list $row1 $row2] y [list $y_ms1 $y_ms2] {
         set drain  [expr {$a ? $y - 1.5 : $y + 1.5}]
         set source [expr {$a ? $y - 3.0 : $y + 3.0}]
         for {set k 0} {$k <= [get $name nf]} {incr k} {
-            via1 [stripe $name $k] [expr {$k % 2 ? $drain : $source}]
+            stripe_via $name $k [expr {$k % 2 ? $drain : $source}]
         }
     }
     dummy_tie [lindex $row 0] $y
@@ -404,7 +421,7 @@ via1 [finger MBN1 0] $y_nb_low
 
 # snb: MBN1 source down to RNB on m3
 set y_snb [expr {$y_ms2 - 2.6}]
-via1 [stripe MBN1 0] $y_snb
+stripe_via MBN1 0 $y_snb
 via2 [stripe MBN1 0] $y_snb
 rect m3 [expr {$x_snb - 0.25}] [expr {$y_snb - 0.25}] [stripe MBN1 0] [expr {$y_snb + 0.25}]
 via1 [expr {$rnb_left + 0.5}] $y_rnb_top
@@ -423,7 +440,7 @@ via2 $x_ssn [expr {$y_ms2 + 3.0}]
 # fingers around their own drain, in the order ABBA four times. Neighbouring
 # units share only a vss source stripe.
 
-mos MA sky130_fd_pr__nfet_01v8_lvt 10 0.15 34 $xc $y_ma
+mos MA sky130_fd_pr__nfet_01v8_lvt 10 0.15 34 $xc $y_ma $fet_li
 set ma_units {}
 for {set u 0} {$u < 16} {incr u} {
     lappend ma_units [string index ABBA [expr {$u % 4}]]
@@ -433,10 +450,10 @@ set y_ma_vss0 [expr {$y_ma - 3.0}]
 set y_ma_cp   [expr {$y_ma - 1.0}]
 set y_ma_cn   [expr {$y_ma + 1.0}]
 set y_ma_vss1 [expr {$y_ma + 3.0}]
-set y_top_xp  [expr {[top MA] + 0.85}]
-set y_top_xn  [expr {[top MA] + 1.45}]
-set y_bot_xp  [expr {[bottom MA] - 0.85}]
-set y_bot_xn  [expr {[bottom MA] - 1.45}]
+set y_top_xp  [expr {[top MA] + 0.7}]
+set y_top_xn  [expr {[top MA] + 1.6}]
+set y_bot_xp  [expr {[bottom MA] - 0.7}]
+set y_bot_xn  [expr {[bottom MA] - 1.6}]
 
 strap [expr {$ring / 2.0}] [right MA] $y_ma_vss0
 strap [expr {$ring / 2.0}] [right MA] $y_ma_vss1
@@ -445,16 +462,16 @@ via1 [expr {$ring / 2.0}] $y_ma_vss1
 strap [left MA] [right MA] $y_ma_cp
 strap [left MA] [right MA] $y_ma_cn
 
-foreach k {0 34} { via1 [stripe MA $k] $y_ma_vss0; via1 [stripe MA $k] $y_ma_vss1 }
+foreach k {0 34} { stripe_via MA $k $y_ma_vss0; stripe_via MA $k $y_ma_vss1 }
 stripe_to_gate MA 0 0 bottom
 stripe_to_gate MA 34 33 top
 
 for {set u 0} {$u < 16} {incr u} {
     set side [lindex $ma_units $u]
     set drain [expr {2 * $u + 2}]
-    via1 [stripe MA [expr {$drain - 1}]] $y_ma_vss0
-    via1 [stripe MA [expr {$drain - 1}]] $y_ma_vss1
-    via1 [stripe MA $drain] [expr {$side eq "A" ? $y_ma_cp : $y_ma_cn}]
+    stripe_via MA [expr {$drain - 1}] $y_ma_vss0
+    stripe_via MA [expr {$drain - 1}] $y_ma_vss1
+    stripe_via MA $drain [expr {$side eq "A" ? $y_ma_cp : $y_ma_cn}]
 
     # gate of the upper finger through the top row, the lower one the bottom
     set x_up [finger MA [expr {2 * $u + 1}]]
@@ -466,8 +483,8 @@ for {set u 0} {$u < 16} {incr u} {
     via1 $x_up $y_up
     via1 $x_dn $y_dn
 }
-via1 [stripe MA 33] $y_ma_vss0
-via1 [stripe MA 33] $y_ma_vss1
+stripe_via MA 33 $y_ma_vss0
+stripe_via MA 33 $y_ma_vss1
 
 strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 31] + 0.2}] $y_top_xp
 strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 31] + 0.2}] $y_top_xn
@@ -504,7 +521,7 @@ set x_rf_tp [expr {$rf_left + 2.48 + 1.0}]
 set x_rf_xp [expr {$rf_left + 2.48 + 7.44 + 1.0}]
 set x_rf_xn [expr {$rf_left + 2.48 + 9.92 + 1.0}]
 set x_rf_tn [expr {$rf_left + 2.48 + 9.92 + 7.44 + 1.0}]
-set y_rf_t  [expr {$rf_bottom + 1.8}]
+set y_rf_t  [expr {$rf_bottom + 1.85}]
 
 # xp and xn gate bars below M_A, from the left edge to R_F
 strap -0.125 [expr {$x_rf_xp + 0.3}] $y_bot_xp
@@ -539,8 +556,8 @@ via2 $x_cx_xn $y_bot_xn
 # Cascodes and their bias
 # ============================================================================
 
-mos MCP sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc - 2.6}] $y_casc
-mos MCN sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc + 2.6}] $y_casc
+mos MCP sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc - 2.6}] $y_casc $fet_li
+mos MCN sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc + 2.6}] $y_casc $fet_li
 
 set y_c_cp [expr {$y_casc - 3.0}]
 set y_c_cn [expr {$y_casc - 1.5}]
@@ -549,8 +566,8 @@ set y_c_tn [expr {$y_casc + 3.0}]
 strap [left MCP] [right MCN] $y_c_cp
 strap [left MCP] [right MCN] $y_c_cn
 for {set k 0} {$k <= 8} {incr k} {
-    via1 [stripe MCP $k] [expr {$k % 2 ? $y_c_tp : $y_c_cp}]
-    via1 [stripe MCN $k] [expr {$k % 2 ? $y_c_tn : $y_c_cn}]
+    stripe_via MCP $k [expr {$k % 2 ? $y_c_tp : $y_c_cp}]
+    stripe_via MCN $k [expr {$k % 2 ? $y_c_tn : $y_c_cn}]
 }
 spine $x_cp $y_ma_cp $y_c_cp
 spine $x_cn $y_ma_cn $y_c_cn
@@ -581,7 +598,7 @@ rect m1 [expr {[stripe MBC2 1] - 0.115}] [expr {$y_vmid - 0.1}] [expr {[stripe M
 
 # MBC2's source to the ring
 set y_c_vss [expr {[bottom MCP] + 1.4}]
-via1 [stripe MBC2 0] $y_c_vss
+stripe_via MBC2 0 $y_c_vss
 strap [expr {$ring / 2.0}] [stripe MBC2 0] $y_c_vss
 via1 [expr {$ring / 2.0}] $y_c_vss
 
@@ -599,7 +616,7 @@ foreach name {MBC1 MBC2} {
 # gate contact on ibt lies on one bar. The well reaches vdd only through its
 # own tap row and one m2 strap.
 
-mos ML sky130_fd_pr__pfet_01v8 10 0.5 16 $xc $y_load
+mos ML sky130_fd_pr__pfet_01v8 10 0.5 16 $xc $y_load $fet_li
 set y_bias_p [expr {[top ML] - 2.0}]
 mos MBN0 sky130_fd_pr__pfet_01v8 4 0.5 1 12.5 $y_bias_p
 mos MBC0 sky130_fd_pr__pfet_01v8 4 0.5 1 14.5 $y_bias_p
@@ -613,10 +630,10 @@ strap -0.125 [right ML] $y_l_vdd
 strap [left ML] [right ML] $y_l_tp
 strap [left ML] [right ML] $y_l_tn
 foreach d {0 1 2 3 4 5 6 7} side {A B B A A B B A} {
-    via1 [stripe ML [expr {2 * $d + 1}]] [expr {$side eq "A" ? $y_l_tp : $y_l_tn}]
+    stripe_via ML [expr {2 * $d + 1}] [expr {$side eq "A" ? $y_l_tp : $y_l_tn}]
 }
-for {set k 0} {$k <= 16} {incr k 2} { via1 [stripe ML $k] $y_l_vdd }
-foreach name {MBN0 MBC0 MBIAS} { via1 [stripe $name 0] $y_l_vdd }
+for {set k 0} {$k <= 16} {incr k 2} { stripe_via ML $k $y_l_vdd }
+foreach name {MBN0 MBC0 MBIAS} { stripe_via $name 0 $y_l_vdd }
 
 spine $x_tp $y_c_tp $y_l_tp
 spine $x_tn $y_c_tn $y_l_tn
@@ -629,14 +646,14 @@ via1 [finger MBN0 0] $y_ibt
 strap -0.125 [finger MBN0 0] $y_ibt
 
 # nb from MBN0 to its spine, vcas from MBC0 down to MBC1
-via1 [stripe MBN0 1] $y_l_bias
+stripe_via MBN0 1 $y_l_bias
 strap [expr {$x_nb - 0.2}] [stripe MBN0 1] $y_l_bias
 spine $x_nb $y_nb_low $y_l_bias
 via2 $x_nb [gate_y [lindex $row1 1] top]
 
 set y_mbc1 [expr {[bottom MCP] + 2.4}]
-via1 [stripe MBC0 1] $y_l_bias
-via1 [stripe MBC1 1] $y_mbc1
+stripe_via MBC0 1 $y_l_bias
+stripe_via MBC1 1 $y_mbc1
 spine [stripe MBC0 1] $y_mbc1 $y_l_bias
 
 # n-well, tap row and its strap to vdd
