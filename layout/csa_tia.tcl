@@ -438,7 +438,8 @@ via2 $x_ssn [expr {$y_ms2 + 3.0}]
 # ============================================================================
 # One diffusion of 34 fingers: a dummy at each end and sixteen units of two
 # fingers around their own drain, in the order ABBA four times. Neighbouring
-# units share only a vss source stripe.
+# units share only a vss source stripe. xp has the inner gate bar below and
+# the outer one above, xn the reverse, so that both see the same load.
 
 mos MA sky130_fd_pr__nfet_01v8_lvt 10 0.15 34 $xc $y_ma $fet_li
 set ma_units {}
@@ -450,8 +451,8 @@ set y_ma_vss0 [expr {$y_ma - 3.0}]
 set y_ma_cp   [expr {$y_ma - 1.0}]
 set y_ma_cn   [expr {$y_ma + 1.0}]
 set y_ma_vss1 [expr {$y_ma + 3.0}]
-set y_top_xp  [expr {[top MA] + 0.7}]
-set y_top_xn  [expr {[top MA] + 1.6}]
+set y_top_xp  [expr {[top MA] + 1.6}]
+set y_top_xn  [expr {[top MA] + 0.7}]
 set y_bot_xp  [expr {[bottom MA] - 0.7}]
 set y_bot_xn  [expr {[bottom MA] - 1.6}]
 
