@@ -1,10 +1,10 @@
-* tia_cell.sp   Damping of the transimpedance stage alone
+* tia_cell.sp   Natural frequency and damping of csa_tia alone
 * ----------------------------------------------------------------------------
-* The pair is a Norton source at each input: its 200 uA drain current, and
-* its output resistance and capacitance in the 20 V/V range at tt (1.8 kOhm
-* and 190 fF, routing to the pair included). The resistance is AC-coupled so
-* that it takes no DC current. K and f0 are read from the transimpedance as
-* the tia bench reads them.
+* Each input is driven as the pair drives it, with 200 uA and the pair's
+* output resistance and capacitance in the 20 V/V range at tt (1.8 kOhm and
+* 190 fF, routing included). The resistance is AC-coupled so that it takes
+* no DC current. The transimpedance is read from the current that enters the
+* cell, as the tia bench reads it, so the pair's impedance stays outside K.
 
 .param vdd=1.8 vcm=0.1
 

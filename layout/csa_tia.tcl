@@ -92,6 +92,9 @@ proc mos {instance model w l nf x y {options ""}} {
         li [expr {![dict get $options full_metal]}]]
 }
 
+# Width of a diffusion of nf fingers
+proc span {nf pitch} { return [expr {$nf * $pitch + 0.29}] }
+
 proc get {instance key} {
     return [dict get $::dev($instance) $key]
 }
@@ -203,10 +206,10 @@ proc pin {name layer x1 y1 x2 y2} {
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Bottom: the sink resistors RS and the bias resistor RNB. Middle: the
-# steered sinks MQ, two rows of fixed sinks MS, and RQ on the right. Top:
-# C_X, M_A, R_F and R_L, with the cascodes and the PMOS loads above M_A.
-# Nets run on m2 straps along the rows and m3 spines across them.
+# The sink resistors RS and the bias resistor RNB lie along the bottom, the
+# steered sinks MQ and two rows of fixed sinks MS above them with RQ on the
+# right, then C_X, M_A and R_F, with the cascodes, the PMOS loads and R_L
+# above. Nets run on m2 straps along the rows and m3 spines across them.
 
 set ring    0.6
 set width   85.0
@@ -281,19 +284,16 @@ rect m1 $rnb_left $ring [expr {$rs_right + 1.48}] [expr {$rs_bottom + 2.1}]
 # ============================================================================
 # Steered sinks
 # ============================================================================
-# MQP and MQN in the order ABBA, a dummy at each end.
+# MQP and MQN in the order ABBA, a dummy at each end
 
 set mq_w   14
 set mq_l   2.8
 set mq_p   [expr {$mq_l + 0.29}]
-proc span {nf pitch} { return [expr {$nf * $pitch + 0.29}] }
 
-set x [expr {8.0}]
-set mq_groups {}
+set x 8.0
 foreach {name nf} {MQD0 1 MQA0 2 MQB 4 MQA1 2 MQD1 1} {
     set w [span $nf $mq_p]
     mos $name sky130_fd_pr__nfet_01v8 $mq_w $mq_l $nf [expr {$x + $w / 2.0}] $y_mq
-    lappend mq_groups $name
     set x [expr {$x + $w + $gap}]
 }
 set mq_end [expr {$x - $gap}]
@@ -436,8 +436,8 @@ via2 $x_ssn [expr {$y_ms2 + 3.0}]
 # ============================================================================
 # Input pair M_A
 # ============================================================================
-# One diffusion of 34 fingers: a dummy at each end and sixteen units of two
-# fingers around their own drain, in the order ABBA four times. Neighbouring
+# One diffusion of 34 fingers, with a dummy at each end and sixteen units of
+# two fingers around their own drain in the order ABBA four times. Neighbouring
 # units share only a vss source stripe. xp has the inner gate bar below and
 # the outer one above, xn the reverse, so that both see the same load.
 
@@ -503,9 +503,9 @@ via2 $x_xn [expr {$y_ms2 + 1.5}]
 # ============================================================================
 # Feedback resistors
 # ============================================================================
-# RFP and RFN are four-strip snakes between two dummies. Both ends of a snake
-# are at the bottom: xp and xn on the inner strips, next to M_A's lower gate
-# bars, tp and tn on the outer ones.
+# RFP and RFN are four-strip snakes between two dummies, with both ends of a
+# snake at the bottom. xp and xn are on the inner strips, next to M_A's lower
+# gate bars, and tp and tn on the outer ones.
 
 set rf_left   35.0
 set rf_bottom [expr {[bottom MA] - 2.0}]
@@ -603,7 +603,8 @@ stripe_via MBC2 0 $y_c_vss
 strap [expr {$ring / 2.0}] [stripe MBC2 0] $y_c_vss
 via1 [expr {$ring / 2.0}] $y_c_vss
 
-# Top gate contacts of the two diodes are not used; cover their small m1
+# The top gate contacts of the two diodes are unused, and their small m1 is
+# enlarged to the minimum area
 foreach name {MBC1 MBC2} {
     set x [finger $name 0]
     rect m1 [expr {$x - 0.145}] [expr {[top $name] + 0.16}] [expr {$x + 0.145}] [expr {[top $name] + 0.56}]
@@ -612,8 +613,8 @@ foreach name {MBC1 MBC2} {
 # ============================================================================
 # PMOS loads and their bias
 # ============================================================================
-# MLP and MLN share one diffusion: sources on vdd, drains in the order
-# ABBAABBA. The three bias pfets sit to the left, top-aligned, so that every
+# MLP and MLN share one diffusion, with sources on vdd and drains in the
+# order ABBAABBA. The three bias pfets sit to the left, top-aligned, so that every
 # gate contact on ibt lies on one bar. The well reaches vdd only through its
 # own tap row and one m2 strap.
 
@@ -670,8 +671,8 @@ rect m2 [expr {$x_well_strap - 0.16}] $y_l_vdd [expr {$x_well_strap + 0.16}] $y_
 # ============================================================================
 # Load resistors
 # ============================================================================
-# RLP and RLN are two-strip snakes between two dummies, ends at the bottom:
-# tp and tn outside, the centre tap tcm inside.
+# RLP and RLN are two-strip snakes between two dummies, with their ends at
+# the bottom, tp and tn outside and the centre tap tcm inside.
 
 set rl_left   62.0
 set rl_bottom [expr {$rq_top + 1.5}]
