@@ -100,9 +100,10 @@ The ports are labelled on met2 at the edge of the cell as follows.
 2 Area
 ======
 
-The cell measures 85.0 um by 127.1 um inside its ring's implant, and the
-area figure of ``signoff run signoff/csa_tia.toml`` is 10857 um2. The
-resistors take about half of it, RS alone about 30%.
+The cell measures 85.0 um by 127.1 um over its tap ring, and 85.25 um by
+127.35 um with the ring's implant, which gives the area figure of
+``signoff run signoff/csa_tia.toml``, 10857 um2. The resistors take about
+half of it, RS alone about 30%.
 
 3 Schematic
 ===========
@@ -128,8 +129,8 @@ The wiring capacitance of each sensitive node is taken from the netlist of
 ``signoff extract signoff/csa_tia.toml csa_tia`` (capacitance only). The
 transimpedance inputs xp and xn act through K. In the review run quoted in
 section 4 of CSA-100: Architecture, 50 fF more on each took K at ff_hot
-from 0.726 to 0.744, so the window's top is reached near 65 fF. tp and tn set tau_L, and the
-schematic estimated 10 fF on each.
+from 0.726 to 0.744, so the window's top is reached near 65 fF. tp and tn
+set tau_L, and the schematic estimated 10 fF on each.
 
 .. list-table:: Extracted wiring capacitance (fF)
    :header-rows: 1
@@ -353,12 +354,13 @@ rows read 2.01% at tt and 6.64% at worst (ff_hot, vcm 0 V).
 ============
 
 offset_sigma_5 fails on the extracted cell because the fixed seed deals new
-samples once Magic writes a device for each finger. The cell does not move
-the offset itself. With 100 samples, ``signoff sim signoff/csa.toml offset
---corner tt --samples 100`` gives 2.32 mV on the extracted cell and 2.22 mV
-with ``--schematic``, against 2.886 mV and 2.22 mV from the 30 samples of
-the row. The true sigma at 5 V/V is therefore near 2.3 mV, above the 1.9 mV
-that a 30-sample row needs to pass with confidence.
+samples once Magic writes a device for each finger. Its 30 samples read
+2.886 mV, against 2.22 mV on the schematic. With 100 samples, ``signoff sim
+signoff/csa.toml offset --corner tt --samples 100`` reads 2.32 mV on the
+extracted cell and 2.22 mV with ``--schematic``, a difference within the
+scatter of the estimate. The true sigma at 5 V/V is therefore near 2.3 mV,
+above the 1.9 mV that a 30-sample row needs to pass with confidence, and
+the drawn cell is not what moves it.
 
 C_X is still the schematic's 11.25 um plate. What the extraction adds on
 xp and xn (section 4) is to be taken out of C_X when the stage is re-tuned,
