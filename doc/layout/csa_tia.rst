@@ -343,24 +343,22 @@ gives the lowest bandwidth of these runs, 133.1 MHz at 20 V/V with vcm 0 V,
 so the stretch row of 150 MHz is missed while the binding rows keep about
 30% of margin.
 
-The whole models configuration with this cell drawn, ``signoff run
-signoff/csa.toml``, meets every binding row that has a bench except
-offset_sigma_5, which reads 2.886 mV against its limit of 2.5 mV. The
-damping rows span 0.619 to 0.732 over the corners, cmfb_pm is 80.9 deg or
-more, settling takes at most 8.99 ns (ss_hot, vcm 0 V), and the function
-rows read 2.01% at tt and 6.64% at worst (ff_hot, vcm 0 V).
+The whole models configuration with this cell drawn and csa_pair and
+csa_degen still on their schematics (the pair's well then on its own
+sources), ``signoff run signoff/csa.toml``, met every binding row that has
+a bench except offset_sigma_5, which read 2.886 mV against its limit of
+2.5 mV on the fixed seed's new deal. With all three cells drawn and the
+pair's well on ct, the same row reads 2.03 mV (``signoff run
+signoff/csa.toml --only spec``), and the damping rows span 0.619 to 0.732.
 
 7 Open items
 ============
 
-offset_sigma_5 fails on the extracted cell because the fixed seed deals new
-samples once Magic writes a device for each finger. Its 30 samples read
-2.886 mV, against 2.22 mV on the schematic. With 100 samples, ``signoff sim
-signoff/csa.toml offset --corner tt --samples 100`` reads 2.32 mV on the
-extracted cell and 2.22 mV with ``--schematic``, a difference within the
-scatter of the estimate. The true sigma at 5 V/V is therefore near 2.3 mV,
-above the 1.9 mV that a 30-sample row needs to pass with confidence, and
-the drawn cell is not what moves it.
+The fixed seed deals new samples once Magic writes a device for each
+finger. With 100 samples, ``signoff sim signoff/csa.toml offset --corner tt
+--samples 100`` read 2.32 mV on this cell drawn alone and 2.22 mV with
+``--schematic``, and 1.95 mV with all three cells drawn (``make
+offset100``), so the drawn cell is not what moves the offset.
 
 C_X is still the schematic's 11.25 um plate. What the extraction adds on
 xp and xn (section 4) is to be taken out of C_X when the stage is re-tuned,

@@ -24,33 +24,36 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/csa.toml BENCH` of each bench on the schematic of this revision (xschem netlists with junction areas and estimated wire loads, csa_ctrl as synthesised kit cells), and `make test` repeats them in its whole `signoff run`. No layout is drawn yet, so no figure comes from an extracted netlist, and none comes from the model, which is not built yet. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure comes from the model, which is not built yet. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| bw_20 | at least 100 MHz | 152.3 MHz | ss_hot, vcm 0 V | 152.3 to 218.8 MHz |
-| bw_5 | at least 100 MHz | 152.3 MHz | ss_hot, vcm 0 V | 152.3 to 223.3 MHz |
-| bw_ratio | 0.8 to 1.2 | 1.103 | ss_cold, vcm 0.2 V | 1.000 to 1.103 |
-| peak_20 | at most 1 dB | 0.43 dB | ss_cold, vcm 0.2 V | 0 to 0.43 dB |
-| peak_5 | at most 1 dB | 0.72 dB | ss_cold, vcm 0.2 V | 0 to 0.72 dB |
-| bw150_20, bw150_5 (stretch) | at least 150 MHz | 153.3 MHz, 154.7 MHz | ss_hot | |
-| settle_20 | at most 20 ns | 8.0 ns | ss_hot, vcm 0 V | 5.2 to 8.0 ns |
-| settle_5 | at most 20 ns | 8.0 ns | ss_hot, vcm 0 V | 5.2 to 8.0 ns |
-| offset_sigma_20 | at most 2.5 mV | 1.09 mV | tt, 30 samples | |
-| offset_sigma_5 | at most 2.5 mV | 2.29 mV | tt, 30 samples | |
-| trim_27_20 | at most 0.5 mV | 0.18 mV | tt, 30 samples | 0.01 to 0.18 mV |
-| trim_27_5 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.01 to 0.19 mV |
-| trim_temp_20 | at most 2 mV | 0.28 mV | tt, 30 samples | 0.01 to 0.28 mV |
-| trim_temp_5 | at most 2 mV | 0.47 mV | tt, 30 samples | 0.07 to 0.47 mV |
+| bw_20 | at least 100 MHz | 125.6 MHz | ss_hot, vcm 0 V | 125.6 to 180.5 MHz |
+| bw_5 | at least 100 MHz | 127.1 MHz | ss_hot, vcm 0 V | 127.1 to 186.1 MHz |
+| bw_ratio | 0.8 to 1.2 | 1.096 | ss_cold, vcm 0.2 V | 1.012 to 1.096 |
+| peak_20 | at most 1 dB | 0.24 dB | ss_cold, vcm 0.2 V | 0 to 0.24 dB |
+| peak_5 | at most 1 dB | 0.48 dB | ss_cold, vcm 0.2 V | 0 to 0.48 dB |
+| bw150_20, bw150_5 (stretch, not met) | at least 150 MHz | 127.1 MHz, 130.3 MHz | ss_hot | |
+| settle_20 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.0 to 9.3 ns |
+| settle_5 | at most 20 ns | 9.2 ns | ss_hot, vcm 0 V | 5.9 to 9.2 ns |
+| offset_sigma_20 | at most 2.5 mV | 1.00 mV | tt, 30 samples | |
+| offset_sigma_5 | at most 2.5 mV | 2.03 mV | tt, 30 samples | |
+| trim_27_20 | at most 0.5 mV | 0.20 mV | tt, 30 samples | 0.00 to 0.20 mV |
+| trim_27_5 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.00 to 0.19 mV |
+| trim_temp_20 | at most 2 mV | 0.24 mV | tt, 30 samples | 0.01 to 0.24 mV |
+| trim_temp_5 | at most 2 mV | 0.43 mV | tt, 30 samples | 0.04 to 0.43 mV |
 | idd | at most 2 mA | 1.21 mA | tt | |
-| damping_20, damping_5 | 0.55 to 0.75 | 0.726 | ff_hot | 0.620 to 0.726 |
-| cmfb_pm | at least 60 deg | 82.0 deg | ss_cold | 82.0 to 88.6 deg |
-| startup | at most 10 us | 2.37 us | ss_cold | 0.49 to 2.37 us |
-| function_tt | at most 3 % | 1.73 % | tt | |
-| function | at most 10 % | 7.44 % | ff_hot, vcm 0 V | 0.14 to 7.44 % |
-| switch_error (own row) | at most 4 mV | 0.26 mV | tt, 2 trimmed samples | 0.24 to 0.26 mV |
+| damping_20, damping_5 | 0.55 to 0.75 | 0.732 | ff_hot | 0.619 to 0.732 |
+| cmfb_pm | at least 60 deg | 80.9 deg | ss_cold | 80.9 to 84.4 deg |
+| ref_pm | at least 60 deg | 81.4 deg | ff_hot | 81.4 to 84.8 deg |
+| startup | at most 10 us | 2.26 us | ss_cold | 0.94 to 2.26 us |
+| function_tt | at most 3 % | 2.26 % | tt | |
+| function | at most 10 % | 7.86 % | ff_hot, vcm 0 V | 1.10 to 7.86 % |
+| switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
-The startup figure is read from the supply current of the whole amplifier. The trim DAC's reference settles later, 2.5 us to 3.9 us after the 100 ns ramp in scratch ngspice runs of the start-up bench on the schematic at every corner, and the supply current hardly shows it. switch_error compares the output 30 ns after the change with a line fitted on the 5 V/V ramp, which the output follows with about 1 ns of lag (scratch runs of the switch bench on the schematic), so the figure carries up to about 0.5 mV of that lag.
+The startup figure is the time at which the last output current of csa_bias, the DAC reference included, stays within 1% of its final value after a 100 ns and a 100 us supply ramp. switch_error compares the output 30 ns after the range change with a line fitted on the new range's ramp, which the output follows with about 1 ns of lag, so the figure carries up to about 0.5 mV of that lag.
+
+`make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, and doc/crossings.rst records those runs and the cases that miss a row there.
 
 The rows of the control logic's bench and flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
 
@@ -74,13 +77,13 @@ The trim code is a correction. trim[5] = 1 lowers outp - outn, because the DAC t
 
 ## 4 Blocks
 
-Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice and spice/csa.spice put them together with the control logic.
+Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice and spice/csa.spice put them together with the control logic. csa_pair, csa_degen and csa_tia are also drawn, each by one Magic script in layout/, and each has its own configuration of kind analog (signoff/csa_pair.toml and the like) that holds it to zero DRC errors, an LVS match and one row of its own. doc/layout/ describes each drawn cell, and doc/figures/ holds a picture of each, made by `make views` (scripts/layout_png.py) from the built GDS.
 
 | Cell | Contents |
 |---|---|
-| csa_pair | pfet_01v8 pair 300/0.25 um, split tails 200/2 um over 0.5 kOhm |
-| csa_degen | R_deg halves of res_high_po, pfet_01v8_lvt range switch with its well on the centre tap, C_P of MIM, slew-limited gate driver |
-| csa_tia | cascoded nfet_01v8_lvt M_A, R_F, R_L, C_X, PMOS loads, degenerated sinks at xp and xn |
+| csa_pair | pfet_01v8 pair 300/0.25 um in one n-well on ct, split tails 200/2 um over 0.5 kOhm; drawn |
+| csa_degen | R_deg halves of res_high_po, pfet_01v8_lvt range switch with its well on the centre tap ct, C_P of MIM, slew-limited gate driver; drawn |
+| csa_tia | cascoded nfet_01v8_lvt M_A, R_F, R_L, C_X, PMOS loads, degenerated sinks at xp and xn; drawn |
 | csa_sf | nfet_01v8_lvt followers 64/0.25 um with sinks |
 | csa_cmfb | output common-mode sense, error amplifier and the steered share of the sinks |
 | csa_bias | constant-g_m cell with start-up, and the V/R reference of the DAC |
@@ -89,13 +92,13 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
     make top
 
-The tests build everything from source, run the unit tests of the measurement code, run `signoff run` whole on each configuration in signoff/, and print signoff/pending:
+The tests build everything from source (netlists, logic and layouts), run the unit tests of the measurement code, run `signoff run` whole on each configuration in signoff/ (the amplifier and each drawn cell), and print signoff/pending:
 
     make test
 
@@ -106,10 +109,11 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells |
+| layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells |
-| rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer |
+| rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture script |
 | benches/ | ngspice benches, one for each row group |
 | measure/ | measurements that the benches' post scripts and the trim search run |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, with their inputs in tests/cases/ |
-| doc/ | design review and failure notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
+| tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, failure notes, crossings, layout notes and pictures |

@@ -10,4 +10,4 @@ The extraction put 12.6 fF between mp and mn, most of it the sidewall of the int
 
 ## Fix
 
-The stripes of MSW stay on li, and eight met1 bars across the switch, mp and mn in turn, collect them into a spine on each side. The mp-mn capacitance fell to 8.4 fF, and the same run gave peak_5 of 1.03 dB and bw_ratio of 1.171. The row still misses by 0.03 dB at that corner. What remains comes from the bottom plates of C_P and the li stripes, which the drawing cannot remove, and it is listed as open in the layout section of csa_degen.
+The stripes of MSW stay on li, and eight met1 bars across the switch, mp and mn in turn, collect them into a spine on each side. The mp-mn capacitance fell to 8.4 fF, and the same run gave peak_5 of 1.03 dB and bw_ratio of 1.171. The row still missed by 0.03 dB at that corner. What remained came from the bottom plates of C_P and the li stripes, which the drawing cannot remove, and the pair's well on ct took it back (failure note on the pair's wells on its own sources).
