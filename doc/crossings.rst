@@ -271,8 +271,11 @@ at every corner with an output error under 0.9 mV.
 3 Misses
 ========
 
-Five figures miss a locked row at a crossing. None could be mended without
-failing a locked corner, so each stands on signoff/pending with its figure.
+Six figures miss a locked row at four crossings. They were not mended in
+this revision: the analysis below finds the two groups pulling C_X and f0
+of the transimpedance stage in opposite directions, and no re-tune was run
+at these corners. Each crossing stands on signoff/pending with its
+figures.
 
 ss_rclow_cold and sf_cold, vcm 0.2 V (bw_ratio 1.241 and 1.243, peak_5
 1.22 dB at ss_rclow_cold). The 5 V/V range lifts through the zero of the
