@@ -51,7 +51,7 @@ views: $(LAYOUTS)
 	    python3 scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
 
-$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+$(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../$< > $*.log 2>&1 < /dev/null

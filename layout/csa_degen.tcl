@@ -12,40 +12,11 @@ file delete -force $cell.mag
 units microns
 snap internal
 load $cell
+source [file join [file dirname [info script]] procs.tcl]
 
 # ============================================================================
 # Helpers
 # ============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# A via1 pad is 0.32 um across a stripe, so that it keeps its spacing to the
-# neighbouring stripe of a 0.15 um device.
-proc via1 {x y} {
-    pad m1 $x $y 0.32 0.38
-    pad m2 $x $y 0.32 0.38
-    pad via1 $x $y 0.26 0.26
-}
-
-proc via2 {x y} {
-    pad m2 $x $y 0.38 0.38
-    pad m3 $x $y 0.5 0.5
-    pad via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    pad m3 $x $y 0.5 0.5
-    pad m4 $x $y 0.5 0.5
-    pad via3 $x $y 0.32 0.32
-}
 
 proc bbox {instance} {
     select cell $instance
@@ -73,31 +44,6 @@ proc nfet {instance w l x top} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $instance w $w l $l nf 1 {*}$::fet
     place_fet $instance 0.13 $w $x $top
-}
-
-proc tap_row {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] \
-            [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] \
-            [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$middle - 0.085}] [expr {$y1 + 0.2}] \
-            [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] \
-            [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    }
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
 }
 
 set fet {guard 0 full_metal 1 diffcov 100 polycov 100 topc 1 botc 0 \

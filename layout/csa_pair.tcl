@@ -7,38 +7,11 @@ file delete -force $cell.mag
 units microns
 snap internal
 load $cell
+source [file join [file dirname [info script]] procs.tcl]
 
 # ============================================================================
 # Helpers
 # ============================================================================
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc via1 {x y} {
-    pad m1 $x $y 0.32 0.38
-    pad m2 $x $y 0.32 0.38
-    pad via1 $x $y 0.26 0.26
-}
-
-proc via2 {x y} {
-    pad m2 $x $y 0.38 0.38
-    pad m3 $x $y 0.5 0.5
-    pad via2 $x $y 0.28 0.28
-}
-
-proc via3 {x y} {
-    pad m3 $x $y 0.5 0.5
-    pad m4 $x $y 0.5 0.5
-    pad via3 $x $y 0.32 0.32
-}
 
 # Straight wires
 proc vwire {layer x y1 y2 w} {
@@ -80,36 +53,11 @@ proc resistor {instance model w l nx x y} {
     move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
 }
 
-proc tap_row {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.2}] [expr {$middle - 0.085}] \
-            [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$middle - 0.085}] \
-            [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$middle - 0.085}] [expr {$y1 + 0.2}] \
-            [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect mcon [expr {$middle - 0.085}] [expr {$y1 + 0.2}] \
-            [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    }
-    rect m1 $x1 $y1 $x2 $y2
-}
-
 proc tap_ring {diffusion contact x1 y1 x2 y2} {
     tap_row $diffusion $contact $x1 $y1 $x2 [expr {$y1 + 0.6}]
     tap_row $diffusion $contact $x1 [expr {$y2 - 0.6}] $x2 $y2
     tap_row $diffusion $contact $x1 $y1 [expr {$x1 + 0.6}] $y2
     tap_row $diffusion $contact [expr {$x2 - 0.6}] $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
 }
 
 set fet {guard 0 full_metal 1 diffcov 100 polycov 100 topc 1 botc 0 \
