@@ -5,11 +5,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from measure import waves
+from measure.runs import batch, environment_file, report
 from measure.waves import MeasureError, read_waves
 
 BENCH = Path("benches/bias.sp")
@@ -22,8 +22,6 @@ CELL = "csa_bias"
 DEVICE = "XMfollow"
 GATE = 1
 DRIVEN = "drive_loop"
-TROUBLE = re.compile(r"error|singular|abort|too small|not found|failed|fatal", re.IGNORECASE)
-BENIGN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 SUPPLY = re.compile(r"^v\(vdd\) = (\S+)$")
 
 
@@ -124,23 +122,6 @@ def open_core(text):
 # Run
 # ============================================================================
 
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    path = Path(value).resolve()
-    if not path.exists():
-        raise MeasureError(f"{name} names {value}, which is missing")
-    return path
-
-
-def check_log(text):
-    for line in text.splitlines():
-        line = line.strip()
-        if TROUBLE.search(line) and not BENIGN.match(line):
-            raise MeasureError(f"ngspice: {line[:100]}")
-
-
 def check_supply(text, expected):
     """The run's supply must be the corner's, so no bench line overrides it."""
     values = [float(match.group(1)) for match in map(SUPPLY.match, text.splitlines()) if match]
@@ -183,27 +164,13 @@ def run():
         '.include "open_cells.spice"\n'
         + BENCH.read_text())
 
-    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True)
-    (folder / LOG).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with code {result.returncode}")
-    check_log(result.stdout + result.stderr)
-    check_supply(result.stdout, os.environ.get("SIGNOFF_VDD"))
+    output = batch(folder, DECK, LOG)
+    check_supply(output, os.environ.get("SIGNOFF_VDD"))
     return ref_margin(folder)
 
 
 def main():
-    try:
-        figures = run()
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
-    except (MeasureError, OSError, UnicodeDecodeError) as error:
-        print(f"measure.bias: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.bias", run)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # post.py   Figures of one testbench run from its waveform files
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import waves
+from measure.runs import report
 from measure.waves import MeasureError, read_waves
 
 MEGA = 1e6
@@ -123,28 +123,21 @@ BENCHES = {
 # Command line
 # ============================================================================
 
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"run folder {folder} missing")
+    return Path(folder)
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in BENCHES:
         print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = arguments[0]
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        if not Path(folder).is_dir():
-            raise MeasureError(f"run folder {folder} missing")
-        figures = BENCHES[bench](Path(folder))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not a finite number")
-    except (MeasureError, OSError, UnicodeDecodeError) as error:
-        print(f"measure.post {bench}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"measure.post {bench}", lambda: BENCHES[bench](run_folder()))
 
 
 if __name__ == "__main__":

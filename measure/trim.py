@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.runs import environment_file, report
+from measure.waves import MeasureError
+
 FIXTURE = Path("benches/dc_fixture.sp")
 DECK = "trim.sp"
 LOG = "trim.log"
@@ -24,7 +27,7 @@ REPEAT_TOLERANCE = 1e-6
 MONITOR_SHIFT = 0.05
 
 
-class TrimError(Exception):
+class TrimError(MeasureError):
     pass
 
 
@@ -280,16 +283,6 @@ def write_deck(folder, header, netlist, fixture):
     return deck
 
 
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    path = Path(value).resolve()
-    if not path.exists():
-        raise TrimError(f"{name} names {value}, which is missing")
-    return path
-
-
 def with_bench(work):
     """Run work(bench) in one ngspice session on the corner's netlist."""
     folder = environment_file("SIGNOFF_DIR")
@@ -333,20 +326,20 @@ def run():
     return with_bench(trim_both)
 
 
-def main():
-    try:
-        results = run()
-    except (TrimError, OSError, ValueError) as error:
-        print(f"measure.trim: {error}", file=sys.stderr)
-        return 1
-
+def figures():
+    results = run()
+    printed = {}
     for name, _ in RANGES:
         result = results[name]
-        print(f"offset_{name} = {result['offset'] * 1e3:.6g}")
-        print(f"code_{name} = {result['code']:d}")
-        print(f"trim_27_{name} = {result['trim_27'] * 1e3:.6g}")
-        print(f"trim_temp_{name} = {result['trim_temp'] * 1e3:.6g}")
-    return 0
+        printed[f"offset_{name}"] = result["offset"] * 1e3
+        printed[f"code_{name}"] = result["code"]
+        printed[f"trim_27_{name}"] = result["trim_27"] * 1e3
+        printed[f"trim_temp_{name}"] = result["trim_temp"] * 1e3
+    return printed
+
+
+def main():
+    return report("measure.trim", figures, errors=(ValueError,))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bias                # noqa: E402
+from measure import bias, runs          # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 from test_post import write_wrdata      # noqa: E402
 
@@ -169,7 +169,7 @@ def test_command_without_run_folder_fails():
 
 def test_ngspice_error_fails():
     with pytest.raises(MeasureError, match="ngspice"):
-        bias.check_log("Circuit: x\nError: unknown subckt: csa_bias_open\n")
+        runs.check_log("Circuit: x\nError: unknown subckt: csa_bias_open\n")
 
 
 def test_supply_of_the_corner_passes():
