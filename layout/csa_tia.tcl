@@ -151,6 +151,23 @@ proc strip_short {x w y1 y2} {
     rect m1 [expr {$x + 0.02}] [expr {$y1 + 0.06}] [expr {$x + $w - 0.02}] [expr {$y2 - 0.06}]
 }
 
+# Two snakes of the given strip count between two single-strip dummies, each
+# dummy shorted and tied up to the ring
+proc snake_pair {prefix strips length left bottom top} {
+    set span  [expr {$strips * 2.48}]
+    set dummy [format %.2f [expr {$length - 1.48}]]
+    set right [expr {$left + 2.48 + 2 * $span}]
+    resistor ${prefix}D0 2.0 $dummy 1 0 $left $bottom
+    resistor ${prefix}P 2.0 $length $strips 1 [expr {$left + 2.48}] $bottom
+    resistor ${prefix}N 2.0 $length $strips 1 [expr {$left + 2.48 + $span}] $bottom
+    resistor ${prefix}D1 2.0 $dummy 1 0 $right $bottom
+    foreach x [list $left $right] {
+        strip_short $x 2.0 $bottom $top
+        rect m1 [expr {$x + 0.6}] [expr {$top - 0.1}] [expr {$x + 1.4}] \
+            [expr {$::height - $::ring / 2.0}]
+    }
+}
+
 # ============================================================================
 # Floorplan
 # ============================================================================
@@ -458,14 +475,7 @@ via2 $x_xn [expr {$y_ms2 + 1.5}]
 set rf_left   35.0
 set rf_bottom [expr {[bottom MA] - 2.0}]
 set rf_top    [expr {$rf_bottom + 41.02}]
-resistor RFD0 2.0 36.86 1 0 $rf_left $rf_bottom
-resistor RFP 2.0 38.34 4 1 [expr {$rf_left + 2.48}] $rf_bottom
-resistor RFN 2.0 38.34 4 1 [expr {$rf_left + 2.48 + 9.92}] $rf_bottom
-resistor RFD1 2.0 36.86 1 0 [expr {$rf_left + 2.48 + 19.84}] $rf_bottom
-foreach x [list $rf_left [expr {$rf_left + 2.48 + 19.84}]] {
-    strip_short $x 2.0 $rf_bottom $rf_top
-    rect m1 [expr {$x + 0.6}] [expr {$rf_top - 0.1}] [expr {$x + 1.4}] [expr {$height - $ring / 2.0}]
-}
+snake_pair RF 4 38.34 $rf_left $rf_bottom $rf_top
 set x_rf_tp [expr {$rf_left + 2.48 + 1.0}]
 set x_rf_xp [expr {$rf_left + 2.48 + 7.44 + 1.0}]
 set x_rf_xn [expr {$rf_left + 2.48 + 9.92 + 1.0}]
@@ -625,14 +635,7 @@ rect m2 [expr {$x_well_strap - 0.16}] $y_l_vdd [expr {$x_well_strap + 0.16}] $y_
 set rl_left   62.0
 set rl_bottom [expr {$rq_top + 1.5}]
 set rl_top    [expr {$rl_bottom + 29.34}]
-resistor RLD0 2.0 25.18 1 0 $rl_left $rl_bottom
-resistor RLP 2.0 26.66 2 1 [expr {$rl_left + 2.48}] $rl_bottom
-resistor RLN 2.0 26.66 2 1 [expr {$rl_left + 2.48 + 4.96}] $rl_bottom
-resistor RLD1 2.0 25.18 1 0 [expr {$rl_left + 2.48 + 9.92}] $rl_bottom
-foreach x [list $rl_left [expr {$rl_left + 2.48 + 9.92}]] {
-    strip_short $x 2.0 $rl_bottom $rl_top
-    rect m1 [expr {$x + 0.6}] [expr {$rl_top - 0.1}] [expr {$x + 1.4}] [expr {$height - $ring / 2.0}]
-}
+snake_pair RL 2 26.66 $rl_left $rl_bottom $rl_top
 set x_rl_tp  [expr {$rl_left + 2.48 + 1.0}]
 set x_rl_tn  [expr {$rl_left + 2.48 + 4.96 + 3.48}]
 set y_rl_t   [expr {$rl_bottom + 1.1}]
