@@ -1,9 +1,9 @@
 * degen.sp   Source-to-source resistance of csa_degen in both ranges
 * ----------------------------------------------------------------------------
 * Two copies of the pair's devices on 200 uA tails, in their well on ct,
-* hold sp and sn where the
-* amplifier holds them at each corner. The resistance is taken from the
-* change of current and voltage between two input levels 20 mV apart.
+* hold sp and sn where the amplifier holds them at each corner. The
+* resistance is taken from the change of current and voltage between two
+* input levels 20 mV apart.
 
 .param vdd=1.8 vcm=0.1 rng=0
 

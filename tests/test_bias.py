@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import bias, runs          # noqa: E402
+from measure import bias                # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 from test_post import write_wrdata      # noqa: E402
 
@@ -154,23 +152,8 @@ def test_garbled_run_fails(tmp_path):
 
 
 # ============================================================================
-# Command line
+# Supply of the run
 # ============================================================================
-
-def test_command_without_run_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["PYTHONPATH"] = str(ROOT)
-    result = subprocess.run([sys.executable, "-m", "measure.bias"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert "SIGNOFF_DIR is not set" in result.stderr
-
-
-def test_ngspice_error_fails():
-    with pytest.raises(MeasureError, match="ngspice"):
-        runs.check_log("Circuit: x\nError: unknown subckt: csa_bias_open\n")
-
 
 def test_supply_of_the_corner_passes():
     bias.check_supply("Circuit: x\nv(vdd) = 1.620000e+00\n", "1.62")

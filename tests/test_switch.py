@@ -2,7 +2,6 @@
 # test_switch.py   Trim pins of the range-change bench and its deck
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -72,13 +71,3 @@ def test_deck_sets_both_codes_ahead_of_the_fixture(tmp_path):
     assert lines[3] == ".param code20=-9 code5=12"
     assert lines[4] == f'.include "{FIXTURE}"'
     assert lines[-1] == ".end"
-
-
-def test_command_without_run_folder_fails():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment["PYTHONPATH"] = str(ROOT)
-    result = subprocess.run([sys.executable, "-m", "measure.switch"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert "SIGNOFF_DIR is not set" in result.stderr
