@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layout views deps test check-tools unit signoff top offset100 crossings clean
+.PHONY: all netlists layout views datasheet deps test check-tools unit signoff top offset100 crossings clean
 
 all: netlists ctrl layout
 
@@ -63,7 +63,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
 TOOLS    := xschem ngspice yosys iverilog magic signoff python3
-PACKAGES := pytest==8.3.4 numpy>=1.24
+PACKAGES := pytest==8.3.4 numpy>=1.24 matplotlib==3.10.8
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES:%='%')
@@ -115,6 +115,14 @@ crossings: deps all
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1; \
 	    grep -E "^($$bench|row) " $(BUILD)/crossings/$$bench-$$corner.log; \
 	done; done
+
+# Typical curves and the characteristics table of the datasheet, from the
+# last whole run of signoff/csa.toml, which RUN names in the outputs.
+
+RUN ?= $(error name the run, for example RUN='signoff run signoff/csa.toml at abc1234')
+
+datasheet: deps
+	python3 scripts/datasheet.py --run $(BUILD)/signoff/csa --name "$(RUN)" --out doc
 
 clean:
 	rm -rf $(BUILD)
