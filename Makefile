@@ -2,9 +2,10 @@
 # Makefile   Build, simulate and sign off CSA-100
 # ----------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PDK      ?= sky130A
-export PDK_ROOT PDK
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists layout views deps test check-tools unit signoff top offset100 crossings clean
+.PHONY: all netlists layout views deps test check-tools unit signoff top flow offset100 crossings clean
 
 all: netlists ctrl layout
 
@@ -62,7 +63,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 # ============================================================================
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
-TOOLS    := xschem ngspice yosys iverilog magic signoff python3
+TOOLS    := xschem ngspice yosys iverilog magic openroad klayout signoff python3
 PACKAGES := pytest==8.3.4 numpy>=1.24
 
 deps:
@@ -90,6 +91,15 @@ test: check-tools unit signoff
 top: deps all
 	signoff sim signoff/csa.toml top --corner tt
 	signoff sim signoff/csa.toml ac --corner tt
+
+# ============================================================================
+# Control logic, placed and routed
+# ============================================================================
+# The stock OpenROAD flow under FLOW_HOME writes only to build/flow, where the
+# routed GDS, the reports and each corner's timing log stay.
+
+flow: deps
+	python3 -m measure.flow
 
 # ============================================================================
 # Longer runs outside CI
