@@ -55,7 +55,17 @@ The startup figure is the time at which the last output current of csa_bias, the
 
 `make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, and doc/crossings.rst records those runs and the cases that miss a row there.
 
-The rows of the control logic's bench and flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
+`make flow` places and routes csa_ctrl with the stock OpenROAD flow on a die of 60 um by 60 um, and the bench flow of signoff/csa.toml runs the same script. The routed design is timed with its extracted parasitics at each Liberty corner loaded alone, under the 5% derate of flow/csa_ctrl.sdc. The slow corner is the ss Liberty of sky130_fd_sc_hd at 1.60 V and 100 C, and the fast one the ff Liberty at 1.95 V and -40 C. The kit's hd Liberty stops at 100 C and 1.95 V, so the logic's timing at 125 C and 1.98 V rests on the transistor-level top bench alone. The figures below come from `signoff sim signoff/csa.toml flow` on this revision.
+
+| Row | Limit | Figure | Worst setup | Worst hold |
+|---|---|---|---|---|
+| flow_violations | at most 0 | 0 | | |
+| flow_slack_slow | at least 0 ns | 0.527 ns | 9.491 ns | 0.527 ns |
+| flow_slack_fast | at least 0 ns | 0.305 ns | 9.692 ns | 0.305 ns |
+
+The violation count adds the router's last DRC report, the antenna check after routing and the flow's KLayout deck, which checks the metal layers and the grid but not the front end. The block holds 42 cells besides taps and fill: 3 flip-flops, 8 logic cells, 4 clock buffers, 24 port buffers and 3 hold buffers.
+
+The rows of the control logic's bench and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
 
 ## 3 Ports
 
@@ -92,7 +102,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT (default /opt/pdk). `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
@@ -112,6 +122,7 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells |
 | rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture script |
+| flow/ | settings, constraints and timing script of the OpenROAD flow of csa_ctrl |
 | benches/ | ngspice benches, one for each row group |
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
