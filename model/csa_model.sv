@@ -35,7 +35,7 @@ module csa_model #(
 
     real gain, f0, zeta, offset, step;
     real code, vid, target;
-    real omega, x, dx;
+    real omega, x, dx, h, last;
 
     // Range parameters
     assign gain   = rng5 ? GAIN_5   : GAIN_20;
@@ -51,16 +51,21 @@ module csa_model #(
     //   x'' = omega^2 (A (vid + offset + code step) - x) - 2 zeta omega x'
     // integrated by semi-implicit Euler; the step is held small against
     // 1/omega so that the bandwidth error stays well under 1%.
+    // #(DT) is rounded to the time precision of the simulation, so the step
+    // h is read from the clock rather than taken as DT, which would shift f0.
     initial begin
-        x  = 0.0;
-        dx = 0.0;
+        x    = 0.0;
+        dx   = 0.0;
+        last = $realtime;
         forever begin
             #(DT);
+            h      = $realtime - last;
+            last   = $realtime;
             vid    = inp - inn;
             target = gain * (vid + offset + code * step);
             omega  = 2.0 * PI * f0 * 1.0e-9;
-            dx     = dx + DT * (omega * omega * (target - x) - 2.0 * zeta * omega * dx);
-            x      = x + DT * dx;
+            dx     = dx + h * (omega * omega * (target - x) - 2.0 * zeta * omega * dx);
+            x      = x + h * dx;
         end
     end
 
