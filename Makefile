@@ -62,7 +62,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 # ============================================================================
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
-TOOLS    := xschem ngspice yosys iverilog magic signoff python3
+TOOLS    := xschem ngspice yosys iverilog vvp magic signoff python3
 PACKAGES := pytest==8.3.4 numpy>=1.24
 
 deps:

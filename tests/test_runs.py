@@ -16,7 +16,7 @@ from measure import runs                # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
 
-@pytest.mark.parametrize("module", ["measure.bias", "measure.switch"])
+@pytest.mark.parametrize("module", ["measure.bias", "measure.switch", "measure.model"])
 def test_command_without_run_folder_fails(module):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["PYTHONPATH"] = str(ROOT)
