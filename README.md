@@ -24,7 +24,7 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure comes from the model, which is not built yet. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure in this table comes from the real-number model. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -55,7 +55,14 @@ The startup figure is the time at which the last output current of csa_bias, the
 
 `make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, and doc/crossings.rst records those runs and the cases that miss a row there.
 
-The rows of the control logic's bench and flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
+The model rows were run apart from the table above, with `signoff sim signoff/csa.toml model` at the five corners on this revision. At each corner the model bench fits the transistors' ac response of each range with a two-pole curve, a least-squares fit of (A/|H|)^2 - 1 in (f/f_3dB)^2 and (f/f_3dB)^4 from a tenth of the -3 dB frequency up to it. It takes the offset and the trim step from operating points at codes 0, +8 and -8, runs model/csa_model.sv in Icarus with those parameters, and reads the model's bandwidth from a sine sweep of 40 points a decade from 20 MHz. The bench fails when the model's trim shift and the transistors' differ in sign for either code in either range, or when the 20 V/V gain is not above the 5 V/V gain. The table gives the bandwidth error of the model against the transistors.
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| model_bw_20 | at most 10 % | 1.30 % | ss_cold | 0.26 to 1.30 % |
+| model_bw_5 | at most 10 % | 1.34 % | ss_cold | 0.59 to 1.34 % |
+
+The rows of the control logic's bench and flow have no bench yet, and stand on signoff/pending with every part that is still to be built.
 
 ## 3 Ports
 
@@ -113,6 +120,7 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | spice/ | hand-written levels above the leaf cells |
 | rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture script |
 | benches/ | ngspice benches, one for each row group |
+| model/ | real-number model and its Icarus testbench |
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
