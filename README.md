@@ -24,7 +24,7 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure comes from the model, which is not built yet. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure of the analog rows comes from the model. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -50,12 +50,16 @@ The figures below come from `signoff run signoff/csa.toml --only spec` on this r
 | function_tt | at most 3 % | 2.26 % | tt | |
 | function | at most 10 % | 7.86 % | ff_hot, vcm 0 V | 1.10 to 7.86 % |
 | switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
+| logic_bench | at most 0 | 0 failed checks | RTL in Icarus | |
+| logic_reset | at most 0 | 0 unknown outputs | RTL in Icarus | |
 
 The startup figure is the time at which the last output current of csa_bias, the DAC reference included, stays within 1% of its final value after a 100 ns and a 100 us supply ramp. switch_error compares the output 30 ns after the range change with a line fitted on the new range's ramp, which the output follows with about 1 ns of lag, so the figure carries up to about 0.5 mV of that lag.
 
 `make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, and doc/crossings.rst records those runs and the cases that miss a row there.
 
-The rows of the control logic's bench and flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
+logic_bench and logic_reset come from `signoff sim signoff/csa.toml logic`, which runs benches/logic_tb.sv in Icarus on the RTL of csa_ctrl around the real-number model. No corner bears on that bench, so both rows are judged at tt alone. The bench makes about 6200 checks over 48 switching cycles of 8 to 20 clocks. logic_reset counts the outputs (rng5, rng5_b, range_act and trim, each counted once) that are x or z after a reset.
+
+The rows of the control logic's flow and of the model's agreement have no bench yet, and stand on signoff/pending with every part that is still to be built.
 
 ## 3 Ports
 
@@ -112,7 +116,7 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells |
 | rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture script |
-| benches/ | ngspice benches, one for each row group |
+| benches/ | ngspice benches, one for each row group, and the SystemVerilog bench of the control logic |
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
