@@ -14,6 +14,7 @@ CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/csa_ctrl/base/6_final.gds
 
 .PHONY: all netlists layout views datasheet deps test check-tools unit signoff top flow offset100 \
         crossings clean
@@ -48,10 +49,11 @@ $(BUILD)/xschem $(BUILD)/layout $(HOME)/.xschem:
 layout: $(LAYOUTS)
 
 # Pictures of the drawn cells for the datasheet, committed with their script
-views: $(LAYOUTS)
+views: $(LAYOUTS) $(FLOW_GDS)
 	for cell in $(DRAWN); do \
 	    python3 scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
+	python3 scripts/layout_png.py $(FLOW_GDS) doc/figures/csa_ctrl.png
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 	rm -f $@
@@ -100,6 +102,9 @@ top: deps all
 # routed GDS, the reports and each corner's timing log stay.
 
 flow: deps
+	python3 -m measure.flow
+
+$(FLOW_GDS): rtl/csa_ctrl.sv flow/config.mk flow/csa_ctrl.sdc
 	python3 -m measure.flow
 
 # ============================================================================

@@ -94,13 +94,14 @@ top cell csa (spice/csa.spice) are listed below.
 
 Every row of the specification is listed in the table below with its
 conditions, its least, typical and greatest figure over the corners or the
-mismatch samples, its unit and its limit. The figures come from
-RUN_NAME. The corners are tt (1.80 V, 27 C), ss_cold and ss_hot (ss
-transistors, 1.62 V, high resistance and capacitance, -40 C and 125 C), and
-ff_cold and ff_hot (ff transistors, 1.98 V, low resistance and capacitance,
--40 C and 125 C), with the input common mode vcm at 0.1 V unless the row
-names 0 V and 0.2 V. The typical figure is the one at tt, or the mean of the
-tt figures where the row sweeps vcm or takes samples.
+mismatch samples, its unit and its limit. The figures come from the whole
+``signoff run signoff/csa.toml`` of ``.ci/run`` on a clean clone at revision
+91dc397, called the CI run below. The corners are tt (1.80 V, 27 C), ss_cold
+and ss_hot (ss transistors, 1.62 V, high resistance and capacitance, -40 C
+and 125 C), and ff_cold and ff_hot (ff transistors, 1.98 V, low resistance
+and capacitance, -40 C and 125 C), with the input common mode vcm at 0.1 V
+unless the row names 0 V and 0.2 V. The typical figure is the one at tt, or
+the mean of the tt figures where the row sweeps vcm or takes samples.
 
 The source column says which netlist the figure comes from. "Extracted core"
 means csa_pair, csa_degen and csa_tia simulated from their drawn layouts
@@ -126,7 +127,8 @@ noise in transient, and no noise figure is given.
 ================
 
 The curves are drawn by scripts/datasheet.py (``make datasheet``) from the
-waveform files that the benches of RUN_NAME wrote, on the extracted core.
+waveform files that the benches of the CI run at 91dc397 wrote, on the
+extracted core.
 
 .. figure:: figures/curve_ac.png
 
@@ -173,11 +175,12 @@ limit.
 csa_ctrl synchronises range_req with two flip-flops on clk and loads the
 result into the range register on cycle_start. The gain therefore changes
 only at the start of a switching cycle, on the first cycle_start after
-range_req has passed both flip-flops, which is two to three clock periods
-after range_req changes. Reset selects the 20 V/V range, the lower current
-limit. rng5 and rng5_b drive the range switch through slew-limited drivers
-in csa_degen, range_act tells the loop which range is in force, and trim
-carries trim5 in the 5 V/V range and trim20 otherwise.
+range_req has passed both flip-flops. The synchroniser takes two to three
+clock periods, and the register then waits for the next cycle_start. Reset
+selects the 20 V/V range, the lower current limit. rng5 and rng5_b drive the
+range switch through slew-limited drivers in csa_degen, range_act tells the
+loop which range is in force, and trim carries trim5 in the 5 V/V range and
+trim20 otherwise.
 
 6.3 Trim code
 -------------
@@ -221,9 +224,10 @@ up by about 40 mV for a few nanoseconds before it moves to the new gain.
    csa_ctrl's kit cells (bench top, tt, vcm 0 V, trim codes zero).
 
 The own row switch_error measures the output error 30 ns after the range
-change on two trimmed mismatch samples at tt. It is SWITCH_ERROR at the
-output, against a limit of 4 mV (1% of a 400 mV output). The figure
-includes up to about 0.5 mV of the output's lag behind the input ramp.
+change on two trimmed mismatch samples at tt. It is 0.57 mV and 0.59 mV at
+the output in the CI run, against a limit of 4 mV (1% of a 400 mV output).
+The figure includes up to about 0.5 mV of the output's lag behind the input
+ramp.
 
 8 Layout
 ========
@@ -278,6 +282,11 @@ The areas of the drawn blocks are given below.
    csa_tia: M_A and the sinks common-centroid, R_F and R_L as snakes, and
    C_X.
 
+.. figure:: figures/csa_ctrl.png
+
+   csa_ctrl as routed by the stock OpenROAD flow, 60 um by 60 um, with its
+   cells, taps and fill.
+
 9 Model
 =======
 
@@ -324,15 +333,15 @@ fit at tt.
      - output voltages (V)
    * - GAIN_20, GAIN_5
      - parameter
-     - MODEL_GAIN
+     - 20.46, 5.071
      - gain (V/V)
    * - F0_20, F0_5
      - parameter
-     - MODEL_F0
+     - 151.4e6, 154.2e6
      - natural frequency (Hz)
    * - ZETA_20, ZETA_5
      - parameter
-     - MODEL_ZETA
+     - 0.649, 0.638
      - damping
    * - OFFSET_20, OFFSET_5
      - parameter
@@ -340,7 +349,7 @@ fit at tt.
      - input-referred offset (V)
    * - STEP_20, STEP_5
      - parameter
-     - 0.4e-3
+     - 0.389e-3, 0.407e-3
      - trim step (V a code)
    * - VOCM
      - parameter
@@ -357,15 +366,122 @@ fit at tt.
 The model bench (bench model, ``python3 -m measure.model``) runs at every
 corner. It simulates the ac response of both ranges and the offset at codes
 0, +8 and -8 of the extracted core, fits each range's gain, f0 and zeta by
-least squares on (A/|H|)^2 - 1 from a tenth of the -3 dB frequency up to
+least squares on ``(A/|H|)^2 - 1`` from a tenth of the -3 dB frequency up to
 it, and takes the offset and the step from the operating points. It then
 runs the model in Icarus with those parameters, reads the model's bandwidth
 from a sine sweep of 40 points a decade, and prints the error against the
 transistors. It fails when the model's trim shift and the transistors'
-differ in sign for either code in either range. The figures of RUN_NAME
-are given below.
+differ in sign for either code in either range. The figures of the CI
+run at 91dc397 are given below.
 
-MODEL_TABLE
+.. list-table:: Model fit and agreement, CI run at 91dc397
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Gain (V/V)
+     - f0 (MHz)
+     - zeta
+     - Step (mV)
+     - Transistors bw (MHz)
+     - Model bw (MHz)
+     - Error (%)
+   * - tt
+     - 20
+     - 20.46
+     - 151.4
+     - 0.649
+     - 0.389
+     - 165.5
+     - 163.7
+     - 1.07
+   * - tt
+     - 5
+     - 5.071
+     - 154.2
+     - 0.638
+     - 0.407
+     - 170.9
+     - 169.1
+     - 1.05
+   * - ss_cold
+     - 20
+     - 20.89
+     - 126.2
+     - 0.636
+     - 0.387
+     - 140.5
+     - 138.7
+     - 1.30
+   * - ss_cold
+     - 5
+     - 5.160
+     - 129.0
+     - 0.626
+     - 0.402
+     - 145.5
+     - 143.5
+     - 1.34
+   * - ss_hot
+     - 20
+     - 19.65
+     - 118.9
+     - 0.663
+     - 0.397
+     - 127.1
+     - 126.3
+     - 0.66
+   * - ss_hot
+     - 5
+     - 4.909
+     - 119.6
+     - 0.652
+     - 0.412
+     - 130.3
+     - 128.7
+     - 1.25
+   * - ff_cold
+     - 20
+     - 20.25
+     - 185.8
+     - 0.732
+     - 0.384
+     - 179.9
+     - 179.1
+     - 0.42
+   * - ff_cold
+     - 5
+     - 5.109
+     - 186.7
+     - 0.721
+     - 0.399
+     - 184.6
+     - 183.0
+     - 0.85
+   * - ff_hot
+     - 20
+     - 18.81
+     - 172.2
+     - 0.798
+     - 0.408
+     - 150.7
+     - 150.3
+     - 0.26
+   * - ff_hot
+     - 5
+     - 4.798
+     - 173.5
+     - 0.788
+     - 0.423
+     - 154.7
+     - 153.8
+     - 0.59
+
+The model's gain equals the transistors' to four digits at every corner, and
+the offset of the nominal netlist is under 1.1 uV. The error of about 1%
+comes from the two-pole fit, not from the integration: at tt the fitted
+curve itself falls 3 dB at 163.8 MHz, and the Icarus sweep meets its own
+analytic bandwidth to within 0.07%.
 
 9.3 Use
 -------
@@ -412,12 +528,38 @@ The self-checking testbench benches/logic_tb.sv (bench logic) drives csa_ctrl
 and the model with asynchronous range requests and resets against a
 reference model of the sequence, and checks that the range changes only on
 a qualifying cycle_start, that reset selects 20 V/V, that trim and range_act
-follow the range, and that the model's gain follows range_act. LOGIC_TEXT
+follow the range, and that the model's gain follows range_act. In the CI
+run it made 6172 checks with no failure, and no output was x or z after
+reset. A copy of the RTL without the range register's reset gives four
+unknown outputs, and the range_load fault gives 1650 failures, which the
+unit tests and the fault check show.
 
 flow/config.mk and flow/csa_ctrl.sdc take csa_ctrl through the stock
 OpenROAD flow on sky130hd at 50 MHz, with a 5% derate, and measure.flow
 times the routed block at each Liberty corner alone with its extracted
-parasitics. FLOW_TEXT
+parasitics. The results of the CI run are given below.
+
+.. list-table:: Routed csa_ctrl, CI run at 91dc397
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - slow
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - 9.49
+     - 0.527
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - 9.69
+     - 0.305
+
+The router, the antenna check and the flow's KLayout deck found no
+violation. That deck checks the metal layers and the grid but not the front
+end. range_req is bounded by a 10 ns maximum delay into the synchroniser,
+the trim codes are static and not timed, and rst_n is timed as released on
+clk, because csa_ctrl has no reset synchroniser.
 
 11 Planned faults
 =================
@@ -445,9 +587,60 @@ by signoff's fault check, which must see the named row fail.
      - the range register loaded on every clock instead of on cycle_start
      - logic_bench
 
-CP_FAULT_TEXT
+A plate side of 280 um, the same slip the other way, was tried on a copy
+and gives no larger C_P, because the kit's MIM generator stops at 30 um and
+the moved wiring then leaves the plates unconnected. With cp_units applied,
+the CI run's fault check saw bw_ratio of 1.27 at ss_cold and vcm 0.2 V.
+``signoff sim signoff/csa.toml model --corner tt`` on a copy with the patch
+applied gave a transistor bandwidth of 142.8 MHz at 20 V/V and a model
+bandwidth of 142.8 MHz, against 165.5 MHz and 163.7 MHz without it, so the
+model's 20 V/V bandwidth follows the slip.
 
 12 Open items
 =============
 
-OPEN_TEXT
+Every row of the specification is met in the CI run. The items below stay
+open, and the first four stand on signoff/pending with their figures.
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Crossing ss_rclow_cold (ss, 1.62 V, -40 C, low R and C, vcm 0.2 V)
+     - bw_ratio 1.241 (at most 1.2) and peak_5 1.22 dB (at most 1 dB),
+       from ``make crossings`` (doc/crossings.rst). The transimpedance
+       stage's f0 follows the passives and the source-node zero the
+       transistors
+   * - Crossing sf_cold (sf, 1.62 V, -40 C, vcm 0.2 V)
+     - bw_ratio 1.243, same cause
+   * - Crossing ff_rchigh_hot (ff, 1.98 V, 125 C, high R and C)
+     - bw_5 95.8 MHz at vcm 0 V and damping 0.763
+   * - Crossing fs_hot (fs, 1.98 V, 125 C, vcm 0 V)
+     - function 13.5 % (at most 10 %), with 0.15 V of V_SD on the pair
+       against 0.12 V of V_DS,sat
+   * - Stretch rows, 150 MHz in each range
+     - 127.1 MHz at 20 V/V and 130.3 MHz at 5 V/V at ss_hot in the CI run.
+       Printed, and gating nothing
+   * - Offset margin at 5 V/V
+     - ``make offset100`` gave 1.95 mV on the extracted core, against the
+       1.9 mV that keeps the 30-sample row safe from a new deal of the fixed
+       seed. The attempts are in the failure note on the 5 V/V offset
+       margin
+   * - Blocks not drawn
+     - csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their
+       schematics with estimated wire loads, and no layout puts the blocks
+       and csa_ctrl together
+   * - Logic timing at 125 C and 1.98 V
+     - beyond the kit's hd Liberty, and shown only by the transistor-level
+       top bench
+   * - C_P in extraction
+     - the extraction counts 69 fF of met4 over met3 inside each C_P, which
+       the MIM model already holds, so C_P simulates about 4% high
+       (doc/layout/csa_degen.rst)
+   * - Model
+     - holds no range-change kick, no supply or common-mode dependence and
+       no noise
+   * - Blanking of switching edges
+     - for a later version

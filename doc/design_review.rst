@@ -101,8 +101,11 @@ the xschem netlists with estimated wire loads.
      - Serious
      - trim[5] = 1 lowers outp - outn: the DAC then sinks from xn. The
        datasheet's port table states it
-     - The trim bench's search reads the sign from the transistors; the
-       model bench's check of one code of each sign is not built yet
+     - The trim bench's search reads the sign from the transistors. The
+       model bench compares the offset shift of codes +8 and -8 between the
+       model and the extracted core in both ranges at every corner, and
+       fails on a sign difference (tests/test_model.py plants a flipped
+       sign)
 
 2 Review of the first cut
 =========================
@@ -131,7 +134,8 @@ layouts (capacitance-only extraction) and the other cells as schematics.
        drawn degeneration, and the drawn cells keep their stripes on li
        where the nets differ. C_X is re-tuned by what extraction adds at xp
        and xn
-     - ac and tia at every corner, extracted; own rows pair_source_cap,
+     - ac and tia at every corner, extracted, in the whole ``signoff run
+       signoff/csa.toml`` of CI at revision 91dc397; own rows pair_source_cap,
        degen_ratio and the cell row of csa_tia in each drawn cell's
        configuration
    * - 12
@@ -155,8 +159,11 @@ layouts (capacitance-only extraction) and the other cells as schematics.
        LVS
      - Minor
      - The pair's well fault is planted in the schematic and the layout
-       script together
-     - Fault pair_well_vdd
+       script together, and the C_P fault in csa_degen's layout script
+       alone, where the plate side is set
+     - Faults pair_well_vdd (function_tt) and cp_units (bw_ratio), both
+       caught in the whole ``signoff run signoff/csa.toml`` of CI
+       at revision 91dc397
    * - 15
      - The range-change bench repeated the top bench and the trim search in
        the control language, with another tie rule

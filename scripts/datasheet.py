@@ -42,6 +42,16 @@ SOURCES = {
 }
 
 
+# Rows whose bench runs at no corner of the configuration
+CONDITIONS = {
+    "logic_bench":     "RTL, no corner bears on it",
+    "logic_reset":     "RTL, no corner bears on it",
+    "flow_violations": "routed block",
+    "flow_slack_slow": "ss Liberty, 1.60 V, 100 C",
+    "flow_slack_fast": "ff Liberty, 1.95 V, -40 C",
+}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -86,6 +96,8 @@ def limit_text(row):
 
 
 def conditions(row):
+    if row["name"] in CONDITIONS:
+        return CONDITIONS[row["name"]]
     parts = []
     if "samples" in row:
         parts.append(f"{row['samples']} samples at tt")

@@ -24,7 +24,9 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/csa.toml --only spec` on this revision, which `make test` repeats in its whole `signoff run`. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core); csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. No figure of the analog rows comes from the model. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+doc/datasheet.rst is the datasheet of CSA-100. It gives every row with its conditions, its least, typical and greatest figure and its source, the typical curves, the operation, the layout, the model and what stays open.
+
+The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run` on a clean clone at revision 91dc397, which ended SIGNOFF PASS with its three planted faults caught. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), and csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -49,32 +51,25 @@ The figures below come from `signoff run signoff/csa.toml --only spec` on this r
 | startup | at most 10 us | 2.26 us | ss_cold | 0.94 to 2.26 us |
 | function_tt | at most 3 % | 2.26 % | tt | |
 | function | at most 10 % | 7.86 % | ff_hot, vcm 0 V | 1.10 to 7.86 % |
-| switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
-| logic_bench | at most 0 | 0 failed checks | RTL in Icarus | |
-| logic_reset | at most 0 | 0 unknown outputs | RTL in Icarus | |
-
-The startup figure is the time at which the last output current of csa_bias, the DAC reference included, stays within 1% of its final value after a 100 ns and a 100 us supply ramp. switch_error compares the output 30 ns after the range change with a line fitted on the new range's ramp, which the output follows with about 1 ns of lag, so the figure carries up to about 0.5 mV of that lag.
-
-`make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, and doc/crossings.rst records those runs and the cases that miss a row there.
-
-`make flow` places and routes csa_ctrl with the stock OpenROAD flow on a die of 60 um by 60 um, and the bench flow of signoff/csa.toml runs the same script. The routed design is timed with its extracted parasitics at each Liberty corner loaded alone, under the 5% derate of flow/csa_ctrl.sdc. The slow corner is the ss Liberty of sky130_fd_sc_hd at 1.60 V and 100 C, and the fast one the ff Liberty at 1.95 V and -40 C. The kit's hd Liberty stops at 100 C and 1.95 V, so the logic's timing at 125 C and 1.98 V rests on the transistor-level top bench alone. The figures below come from `signoff sim signoff/csa.toml flow` on this revision.
-
-| Row | Limit | Figure | Worst setup | Worst hold |
-|---|---|---|---|---|
-| flow_violations | at most 0 | 0 | | |
-| flow_slack_slow | at least 0 ns | 0.527 ns | 9.491 ns | 0.527 ns |
-| flow_slack_fast | at least 0 ns | 0.305 ns | 9.692 ns | 0.305 ns |
-
-The violation count adds the router's last DRC report, the antenna check after routing and the flow's KLayout deck, which checks the metal layers and the grid but not the front end. The block holds 42 cells besides taps and fill: 3 flip-flops, 8 logic cells, 4 clock buffers, 24 port buffers and 3 hold buffers.
-
-The model rows were run apart from the table above, with `signoff sim signoff/csa.toml model` at the five corners on this revision. At each corner the model bench fits the transistors' ac response of each range with a two-pole curve, a least-squares fit of (A/|H|)^2 - 1 in (f/f_3dB)^2 and (f/f_3dB)^4 from a tenth of the -3 dB frequency up to it. It takes the offset and the trim step from operating points at codes 0, +8 and -8, runs model/csa_model.sv in Icarus with those parameters, and reads the model's bandwidth from a sine sweep of 40 points a decade from 20 MHz. The bench fails when the model's trim shift and the transistors' differ in sign for either code in either range, or when the 20 V/V gain is not above the 5 V/V gain. The table gives the bandwidth error of the model against the transistors.
-
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
 | model_bw_20 | at most 10 % | 1.30 % | ss_cold | 0.26 to 1.30 % |
 | model_bw_5 | at most 10 % | 1.34 % | ss_cold | 0.59 to 1.34 % |
+| logic_bench | at most 0 | 0 failed checks of 6172 | RTL in Icarus | |
+| logic_reset | at most 0 | 0 unknown outputs | RTL in Icarus | |
+| flow_violations | at most 0 | 0 | routed csa_ctrl | |
+| flow_slack_slow | at least 0 ns | 0.527 ns (hold) | ss Liberty, 1.60 V, 100 C | |
+| flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
+| switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
-logic_bench and logic_reset come from `signoff sim signoff/csa.toml logic`, which runs benches/logic_tb.sv in Icarus on the RTL of csa_ctrl around the real-number model. No corner bears on that bench, so both rows are judged at tt alone. The bench makes about 6200 checks over 48 switching cycles of 8 to 20 clocks. logic_reset counts the outputs (rng5, rng5_b, range_act and trim, each counted once) that are x or z after a reset.
+The planted faults and the rows that caught them in that run are listed below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| pair_well_vdd | the pair's n-well on vdd instead of ct, schematic and layout script | function_tt, 9.93 % |
+| cp_units | C_P's plate side typed as 2.8 um instead of 28 um in csa_degen's layout script | bw_ratio, 1.267 at ss_cold, vcm 0.2 V |
+| range_load | the range register loaded on every clock instead of on cycle_start | logic_bench, 1650 failed checks |
+| pair_no_tap | the pair well's tap ring and strap deleted (signoff/csa_pair.toml) | LVS of csa_pair |
+
+`make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones. doc/crossings.rst records those runs, and the four crossings that miss a row stand on signoff/pending with their figures.
 
 ## 3 Ports
 
@@ -111,7 +106,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
@@ -130,11 +125,11 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | xschem/ | leaf cells |
 | layout/ | Magic scripts of the drawn cells |
 | spice/ | hand-written levels above the leaf cells |
-| rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture script |
+| rtl/, scripts/, mk/ | control logic, its synthesis and its SPICE netlist writer; the layout picture and datasheet scripts |
 | flow/ | settings, constraints and timing script of the OpenROAD flow of csa_ctrl |
 | benches/ | ngspice benches, one for each row group, and the SystemVerilog bench of the control logic |
 | model/ | real-number model and its Icarus testbench |
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, failure notes, crossings, layout notes and pictures |
+| doc/ | datasheet, design review, failure notes, crossings, layout notes, curves and pictures |
