@@ -165,7 +165,6 @@ def model_parameters(fits):
 # One ngspice process: the ac response of each range, then the DC points.
 # reset after alterparam rebuilds the circuit from the changed parameters.
 
-TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM = \S+$")
 VALUE = re.compile(r"^vod_(\d+) = (\S+)$")
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
@@ -221,7 +220,7 @@ def parse_points(text, temperature):
     temperatures = []
     for line in text.splitlines():
         line = line.strip()
-        analysis = TEMPERATURE.match(line)
+        analysis = trim.TEMPERATURE.match(line)
         if analysis:
             temperatures.append(finite(analysis.group(1), "analysis temperature"))
         elif line.startswith("vod_"):

@@ -16,13 +16,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.post import BIAS_OUTPUTS
 from measure.waves import MeasureError, read_waves
 
 GENERATOR = "scripts/datasheet.py"
 RANGES = (("20", "20 V/V"), ("5", "5 V/V"))
 AC_CORNERS = ("tt", "ss_hot", "ff_cold")
 STEP_CORNERS = ("tt_vcm_0.0", "ss_hot_vcm_0.0", "ff_cold_vcm_0.0")
-BIAS_OUTPUTS = ("ibp", "ibd", "ibt", "ibs", "ibc", "idac")
 
 # Where each bench's figures come from
 SOURCES = {
@@ -267,7 +267,7 @@ def plot_startup(spec, out, run):
 # ============================================================================
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Curves and characteristics table of the datasheet")
     parser.add_argument("--run", default="build/signoff/csa", help="signoff run folder")
     parser.add_argument("--config", default="signoff/csa.toml")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
