@@ -600,7 +600,7 @@ model's 20 V/V bandwidth follows the slip.
 =============
 
 Every row of the specification is met in the CI run. The items below stay
-open, and the first four stand on signoff/pending with their figures.
+open, and the first five stand on signoff/pending with their figures.
 
 .. list-table:: Open items
    :header-rows: 1

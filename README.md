@@ -69,7 +69,7 @@ The planted faults and the rows that caught them in that run are listed below.
 | range_load | the range register loaded on every clock instead of on cycle_start | logic_bench, 1650 failed checks |
 | pair_no_tap | the pair well's tap ring and strap deleted (signoff/csa_pair.toml) | LVS of csa_pair |
 
-`make offset100` runs the offset bench with 100 samples outside CI. On the extracted core it gave 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones. doc/crossings.rst records those runs, and the four crossings that miss a row stand on signoff/pending with their figures.
+`make offset100` runs the offset bench with 100 samples outside CI. Its last runs, made before revision f3a989d and not repeated since, gave on the extracted core 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones. doc/crossings.rst records those runs, and the four crossings that miss a row stand on signoff/pending with their figures, beside the stretch rows.
 
 ## 3 Ports
 
@@ -106,7 +106,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand on signoff/pending, a clean run ends SIGNOFF OPEN. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While a row of a configuration (a key such as csa:spec:ROW) stands on signoff/pending, a clean run ends SIGNOFF OPEN. The project's own items there, the crossings and the stretch rows, are printed and gate nothing. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
