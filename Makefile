@@ -120,7 +120,7 @@ offset100: deps all
 # bench at one corner at a time. The lines that each run prints are kept in
 # build/crossings.
 
-CROSSINGS        := signoff/crossings/crossings.toml
+CROSSINGS        := signoff/csa_crossings.toml
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_rclow_cold ss_rclow_hot ff_rchigh_cold \
                     ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := ac tia bias startup top
