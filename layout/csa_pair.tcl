@@ -80,8 +80,9 @@ set l_pair    0.25
 
 # tail fingers
 set pitch_tail 2.29
-set w_tail     10
+set w_tail     7
 set l_tail     2
+set h_tail     [expr {$w_tail / 2.0}]
 
 # resistor strips
 set w_res     7.075
@@ -274,15 +275,17 @@ foreach {name row side drain source riser faller} $tails {
     set y0 [expr {$row eq "upper" ? $y_upper : $y_lower}]
     set x_riser($name)  [expr {$xc + $riser}]
     set x_faller($name) [expr {$xc + $faller}]
-    set y_drain($name)  [expr {$y0 + 3.75}]
-    set y_source($name) [expr {$y0 - 3.75}]
-    foreach {offset first last} {3.75 1 9 1.25 0 10 -1.25 1 9 -3.75 0 10} {
+    set y_drain($name)  [expr {$y0 + 0.75 * $h_tail}]
+    set y_source($name) [expr {$y0 - 0.75 * $h_tail}]
+    set bar_out [expr {0.75 * $h_tail}]
+    set bar_in  [expr {0.25 * $h_tail}]
+    foreach {offset first last} [list $bar_out 1 9 $bar_in 0 10 -$bar_in 1 9 -$bar_out 0 10] {
         set y [expr {$y0 + $offset}]
         hwire m1 $y [expr {[tail_x $x0 $first] - 0.145}] [expr {[tail_x $x0 $last] + 0.145}] $bar_h
         for {set k $first} {$k <= $last} {incr k 2} { pad mcon [tail_x $x0 $k] $y 0.17 0.17 }
     }
-    foreach {x y1 y2} [list $x_riser($name) [expr {$y0 - 1.25}] [expr {$y0 + 3.75}] \
-            $x_faller($name) [expr {$y0 - 3.75}] [expr {$y0 + 1.25}]] {
+    foreach {x y1 y2} [list $x_riser($name) [expr {$y0 - $bar_in}] [expr {$y0 + $bar_out}] \
+            $x_faller($name) [expr {$y0 - $bar_out}] [expr {$y0 + $bar_in}]] {
         via1 $x $y1
         via1 $x $y2
         vwire m2 $x $y1 $y2 0.32
@@ -290,8 +293,8 @@ foreach {name row side drain source riser faller} $tails {
 }
 
 # ibp: one met1 plate over the gate pads of both rows
-set y_channel_low  [expr {$y_lower + 5.205}]
-set y_channel_high [expr {$y_upper - 5.205}]
+set y_channel_low  [expr {$y_lower + $h_tail + 0.205}]
+set y_channel_high [expr {$y_upper - $h_tail - 0.205}]
 set y_channel      [expr {($y_channel_low + $y_channel_high) / 2.0}]
 rect m1 [expr {$x_tail_left - 11.3}] $y_channel_low [expr {$x_tail_right + 11.3}] $y_channel_high
 
@@ -299,15 +302,15 @@ rect m1 [expr {$x_tail_left - 11.3}] $y_channel_low [expr {$x_tail_right + 11.3}
 # tap row of the tail well
 foreach side {-1 1} {
     set x [expr {$xc + $side * $tail_dummy}]
-    rect m1 [expr {$x - 2.435}] [expr {$y_lower + 4.6}] [expr {$x + 2.435}] [expr {$y_upper - 4.6}]
-    rect m1 [expr {$x - 2.435}] [expr {$y_upper + 4.6}] [expr {$x + 2.435}] [expr {$tail_well_top - 0.6}]
+    rect m1 [expr {$x - 2.435}] [expr {$y_lower + $h_tail - 0.4}] [expr {$x + 2.435}] [expr {$y_upper - $h_tail + 0.4}]
+    rect m1 [expr {$x - 2.435}] [expr {$y_upper + $h_tail - 0.4}] [expr {$x + 2.435}] [expr {$tail_well_top - 0.6}]
 }
 
 # MBIAS: left stripe and gate on ibp, right stripe on sb
 set x_bias_d [expr {$x_bias - 1.145}]
 set x_bias_s [expr {$x_bias + 1.145}]
-rect m1 [expr {$x_bias_d - 0.115}] [expr {$y_lower + 4.6}] [expr {$x_bias + 0.5}] [expr {$y_lower + 5.435}]
-rect m1 [expr {$x_bias - 0.46}] [expr {$y_lower + 5.2}] [expr {$x_bias - 0.14}] [expr {$y_channel + 0.19}]
+rect m1 [expr {$x_bias_d - 0.115}] [expr {$y_lower + $h_tail - 0.4}] [expr {$x_bias + 0.5}] [expr {$y_lower + $h_tail + 0.435}]
+rect m1 [expr {$x_bias - 0.46}] [expr {$y_lower + $h_tail + 0.2}] [expr {$x_bias - 0.14}] [expr {$y_channel + 0.19}]
 via1 [expr {$x_bias - 0.3}] $y_channel
 via1 [expr {$x_tail_right + 10.8}] $y_channel
 hwire m2 $y_channel [expr {$x_tail_right + 10.8}] [expr {$x_bias - 0.3}] 0.32
@@ -394,8 +397,8 @@ set rb_bottom [expr {$y_rb - 15.5}]
 set y_sb [expr {$y_res + 24.0}]
 via1 $x_rb $rb_top
 vwire m2 $x_rb $rb_top $y_sb 0.32
-via1 $x_bias_s [expr {$y_lower - 4.55}]
-vwire m2 $x_bias_s [expr {$y_lower - 4.55}] $y_sb 0.32
+via1 $x_bias_s [expr {$y_lower - $h_tail + 0.45}]
+vwire m2 $x_bias_s [expr {$y_lower - $h_tail + 0.45}] $y_sb 0.32
 hwire m2 $y_sb $x_bias_s $x_rb 0.32
 rect m1 [expr {$x_rb - 0.5}] [expr {$y_res - 20.6}] [expr {$x_rb + 0.5}] $rb_bottom
 

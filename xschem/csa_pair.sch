@@ -17,24 +17,24 @@ C {opin.sym} -400 -420 0 0 {name=p7 lab=xp}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=xn}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=ibp}
 C {iopin.sym} -400 -330 0 0 {name=p10 lab=ct}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MBIAS L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {10 uA reference, tail density} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=2 W=200 nf=20 mult=1 ad=29 as=34.8 pd=205.8 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {9 uA reference, tail density} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MTP L=2 W=140 nf=20 mult=1 ad=20.3 as=24.36 pd=145.8 ps=174.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=stp}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {200 uA tail, 400 um2 for matching} 460 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=2 W=200 nf=20 mult=1 ad=29 as=34.8 pd=205.8 ps=246.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {200 uA tail, 280 um2; narrow for less sp load} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MTN L=2 W=140 nf=20 mult=1 ad=20.3 as=24.36 pd=145.8 ps=174.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=stn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {200 uA tail, 400 um2 for matching} 860 -40 0 0 0.2 0.2 {}
+T {200 uA tail, 280 um2; narrow for less sp load} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP L=0.25 W=300 nf=20 mult=1 ad=52.2 as=43.5 pd=366.96 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 280 0 1 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=inp}
