@@ -22,3 +22,17 @@ A wider tail lowers V_DS,sat by 34 mV but brings more junction and overlap capac
 ## Fix
 
 The tails are 140/2 um, drawn as 20 fingers of 7 um in the same floorplan, and MBIAS is 7/2 um so that the mirror ratio and the current stay. The tail keeps 0.271 V against 0.219 V of V_DS,sat at ss_rclow_cold and vcm 0.2 V. The cost is tail mismatch (about 8% more in the 5 V/V budget) and a higher gain_5 at the top of the common-mode range when cold: function at ss_rclow_cold read 8.43% at vcm 0.2 V (limit 10%), and offset_sigma_5 read 1.97 mV on 30 samples at tt (`signoff sim signoff/csa.toml offset --corner tt --samples 30`). Both crossing rows pass with little margin.
+
+## The pair's well on its own sources, measured again
+
+Section 12 of the architecture names a second way, in which the pair's junction capacitance leaves R5 because each device sits in its own well on its own source. It was run on the schematic with the 140/2 um tails, the loads that the planned layout gives (40 fF of n-well and 10 fF of wiring on each source node), R5 at 20.06 um and R20 at 2.78 um to re-centre both gains without the body effect, and C_P unchanged (`signoff sim ... ac --schematic --at vcm=0.0,0.2`). It was not drawn, so these figures are schematic ones.
+
+| Figure, vcm 0.2 V | Well on ct (kept) | Well on own sources |
+|---|---|---|
+| peak_5, ss_rclow_cold | 0.66 dB | 1.35 dB |
+| bw_ratio, ss_rclow_cold | 1.135 | 1.161 |
+| peak_5, sf_cold | 0.38 dB | 0.95 dB |
+| bw_ratio, sf_cold | 1.125 | 1.144 |
+| peak_20, ss_rclow_cold | 0.28 dB | 0.80 dB |
+
+The well on ct stays. The n-well's capacitance to ground lifts the 5 V/V range more than the junction across R5 does, as the earlier note on the pair's well found at ss_cold.
