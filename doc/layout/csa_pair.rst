@@ -28,7 +28,7 @@ source and drain on the well's tap ring and are dropped by LVS as shorted
 devices.
 
 The tails sit below the pair in their own n-well on vdd, as two rows of two
-groups of ten 10 um fingers, MTP MTN over MTN MTP, so that both tails share
+groups of ten 7 um fingers, MTP MTN over MTN MTP, so that both tails share
 one centroid. The upper row is turned upside down, which puts the gate pads
 of both rows in one channel under a single met1 plate on ibp. A two-finger
 dummy on vdd closes each row, and MBIAS sits beyond the right end of the
@@ -80,8 +80,11 @@ of it.
 ===========
 
 The estimated wire loads Cw_sp, Cw_sn, Cw_xp, Cw_xn and Cw_ct are gone from
-the schematic, because the extracted layout now supplies them. No device
-changed size, and every dummy is shorted, so none is added. The junction
+the schematic, because the extracted layout now supplies them. Every dummy
+is shorted, so none is added. The tails were later narrowed from 200/2 um to
+140/2 um, with fingers of 7 um in place of 10 um in the same floorplan, to
+take capacitance off the source nodes at the top of the common-mode range
+(failure note on the tails' headroom when cold). The junction
 areas of the pair and the tails now follow the drawn stripes, as the next
 table shows for one device of each kind.
 
@@ -104,10 +107,10 @@ table shows for one device of each kind.
      - 336.4
      - 305.8
    * - MTP, MTN drawn
-     - 34.8
-     - 29.0
-     - 246.96
-     - 205.8
+     - 24.36
+     - 20.3
+     - 174.96
+     - 145.8
    * - MTP, MTN first schematic
      - 31.9
      - 29.0
@@ -132,13 +135,13 @@ schematic had estimated 10 fF on each of sp, sn, xp and xn and 72 fF on ct.
      - To other nets
      - Total
    * - sp
-     - 3.21
-     - xp 22.61, ibp 15.98, inp 8.70, stp 7.05, vdd 4.62, ct 2.46, sn 1.97
-     - 67.2
+     - 3.24
+     - xp 22.61, ibp 12.46, inp 8.70, stp 7.11, vdd 4.07, ct 2.46, sn 2.00
+     - 63.2
    * - sn
-     - 2.97
-     - xn 22.90, ibp 15.24, inn 8.84, stn 7.03, vdd 4.03, ct 2.35, sp 1.97
-     - 66.0
+     - 2.99
+     - xn 22.90, ibp 12.05, inn 8.84, stn 7.09, vdd 3.31, ct 2.35, sp 2.00
+     - 62.1
    * - xp
      - 0.76
      - sp 22.61, inp 9.36, ct 4.34, xn 1.99, inn 0.91
@@ -155,7 +158,7 @@ schematic had estimated 10 fF on each of sp, sn, xp and xn and 72 fF on ct.
 Most of the capacitance on the source nodes comes with the generated
 devices. The pair's li stripes run beside each other along 300 um of finger
 edge, which gives the coupling from sp to xp and inp, and the tails' drain
-stripes face their 2 um gates along 200 um, which gives the coupling to ibp
+stripes face their 2 um gates along 140 um, which gives the coupling to ibp
 and stp. The routing adds the rest, about 13 fF on sp.
 
 Only the part to AC ground lifts the 5 V/V range. With the tail as a current
@@ -167,7 +170,7 @@ where G = 1/R', C_g is the capacitance from the source node to AC ground
 and C_sx the coupling to the device's own drain. C_sx and the coupling to
 the gate add to the pole with C_gs and reach the numerator only in a small
 second-order term, so they flatten the response rather than lift it. ibp, stp, vdd, ct and vss are AC grounds
-at 100 MHz, and sn moves against sp, so C_g is about 37 fF of extracted
+at 100 MHz, and sn moves against sp, so C_g is about 33 fF of extracted
 capacitance on each source node.
 
 The row of this cell, pair_source_cap, measures that part directly. The

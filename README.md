@@ -95,7 +95,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 | Cell | Contents |
 |---|---|
-| csa_pair | pfet_01v8 pair 300/0.25 um in one n-well on ct, split tails 200/2 um over 0.5 kOhm; drawn |
+| csa_pair | pfet_01v8 pair 300/0.25 um in one n-well on ct, split tails 140/2 um over 0.5 kOhm; drawn |
 | csa_degen | R_deg halves of res_high_po, pfet_01v8_lvt range switch with its well on the centre tap ct, C_P of MIM, slew-limited gate driver; drawn |
 | csa_tia | cascoded nfet_01v8_lvt M_A, R_F, R_L, C_X, PMOS loads, degenerated sinks at xp and xn; drawn |
 | csa_sf | nfet_01v8_lvt followers 64/0.25 um with sinks |
