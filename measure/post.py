@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waves
+from measure import characteristics, waves
 from measure.runs import report
 from measure.waves import MeasureError, read_waves
 
@@ -116,6 +116,9 @@ BENCHES = {
     "supply": post_supply,
     "startup": post_startup,
     "top": post_top,
+    "noise": characteristics.post_noise,
+    "rejection": characteristics.post_rejection,
+    "linearity": characteristics.post_linearity,
 }
 
 
