@@ -396,7 +396,7 @@ def test_unset_run_folder():
 
 
 def test_unknown_bench(tmp_path):
-    code, figures, errors = post(tmp_path, "noise")
+    code, figures, errors = post(tmp_path, "hum")
     assert code != 0 and figures == {} and "usage" in errors[0]
 
 
