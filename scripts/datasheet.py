@@ -23,22 +23,26 @@ GENERATOR = "scripts/datasheet.py"
 RANGES = (("20", "20 V/V"), ("5", "5 V/V"))
 AC_CORNERS = ("tt", "ss_hot", "ff_cold")
 STEP_CORNERS = ("tt_vcm_0.0", "ss_hot_vcm_0.0", "ff_cold_vcm_0.0")
+NOISE_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # Where each bench's figures come from
 SOURCES = {
-    "ac":      "extracted core",
-    "step":    "extracted core",
-    "tia":     "extracted core",
-    "offset":  "extracted core",
-    "trim":    "extracted core",
-    "supply":  "extracted core",
-    "bias":    "extracted core",
-    "startup": "extracted core",
-    "top":     "extracted core",
-    "switch":  "extracted core",
-    "model":   "model against extracted core",
-    "logic":   "RTL in Icarus",
-    "flow":    "routed block, OpenROAD",
+    "ac":        "extracted core",
+    "step":      "extracted core",
+    "tia":       "extracted core",
+    "offset":    "extracted core",
+    "trim":      "extracted core",
+    "supply":    "extracted core",
+    "bias":      "extracted core",
+    "startup":   "extracted core",
+    "top":       "extracted core",
+    "switch":    "extracted core",
+    "noise":     "extracted core",
+    "rejection": "extracted core",
+    "linearity": "extracted core",
+    "model":     "model against extracted core",
+    "logic":     "RTL in Icarus",
+    "flow":      "routed block, OpenROAD",
 }
 
 
@@ -191,6 +195,21 @@ def plot_step(spec, out, run):
     save(fig, out / "curve_step.png", run)
 
 
+def plot_noise(spec, out, run):
+    fig, axes = figure("Output noise density, outp - outn, vcm 0.1 V")
+    for gain, label in RANGES:
+        for corner in NOISE_CORNERS:
+            data = read_waves(spec / "noise" / corner / f"noise_{gain}.txt", "frequency",
+                              real=["onoise_spectrum"])
+            axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9,
+                        label=f"{label} {corner}", linewidth=1)
+    axes.set_xlim(1e4, 1e9)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Density (nV/sqrt(Hz))")
+    axes.legend(fontsize=7, ncol=2)
+    save(fig, out / "curve_noise.png", run)
+
+
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -280,7 +299,7 @@ def main():
         values = read_values(spec / "values.csv")
         (out / "characteristics.rst").write_text(
             characteristics(arguments.config, values, arguments.name))
-        for plot in (plot_ac, plot_step, plot_offset, plot_range, plot_startup):
+        for plot in (plot_ac, plot_step, plot_noise, plot_offset, plot_range, plot_startup):
             plot(spec, out / "figures", arguments.name)
     except (DatasheetError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
