@@ -23,6 +23,7 @@ SPOT = 1e6
 TOTAL_TOLERANCE = 0.01
 TOTAL_LINE = re.compile(r"^(\S+) = (\S+)$")
 POLY_RESISTOR = re.compile(r"^onoise_total_r\..+\.(rbody|rhead)$")
+SOLVER_LINE = re.compile(r"Using (.+) as Direct Linear Solver")
 
 
 def read_totals(path):
@@ -46,6 +47,18 @@ def read_totals(path):
     if "onoise_total" not in totals:
         raise MeasureError(f"{path.name}: onoise_total missing")
     return totals
+
+
+def check_solver(path):
+    """KLU gives wrong noise figures, so a run log that names it fails."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: file missing")
+    solvers = SOLVER_LINE.findall(path.read_text())
+    if not solvers:
+        raise MeasureError(f"{path.name}: names no linear solver")
+    for solver in solvers:
+        if "KLU" in solver.upper():
+            raise MeasureError(f"{path.name}: the noise analysis ran on {solver}")
 
 
 def integrated_noise(frequency, density):
@@ -105,6 +118,7 @@ def noise_figures(folder, gain):
 
 
 def post_noise(folder):
+    check_solver(folder / "run.log")
     figures = {}
     for gain in RANGES:
         figures.update(noise_figures(folder, gain))

@@ -53,6 +53,7 @@ def noise_folder(folder):
     write_wrdata(folder / "noise_5.txt", "frequency", NOISE_FREQUENCY,
                  {"onoise_spectrum": flicker, "inoise_spectrum": flicker / 5})
     shutil.copy(CASES / "noise_total.txt", folder / "noise_total_20.txt")
+    shutil.copy(CASES / "noise_run.log", folder / "run.log")
     (folder / "noise_total_5.txt").write_text(totals_text(FLICKER_RMS))
     return folder
 
@@ -118,6 +119,19 @@ def test_noise_narrow_band(tmp_path):
     write_wrdata(tmp_path / "noise_20.txt", "frequency", frequency,
                  {"onoise_spectrum": np.full(121, WHITE), "inoise_spectrum": np.full(121, WHITE / 20)})
     expect_failure(tmp_path, "noise", "expected 1e+04 Hz to 1e+09 Hz")
+
+
+def test_noise_on_klu(tmp_path):
+    path = noise_folder(tmp_path) / "run.log"
+    text = path.read_text()
+    head, tail = text.rsplit("SPARSE 1.3", 1)
+    path.write_text(head + "KLU" + tail)
+    expect_failure(tmp_path, "noise", "the noise analysis ran on KLU")
+
+
+def test_noise_without_run_log(tmp_path):
+    (noise_folder(tmp_path) / "run.log").unlink()
+    expect_failure(tmp_path, "noise", "run.log: file missing")
 
 
 def test_noise_missing_spectrum(tmp_path):
