@@ -60,6 +60,19 @@ The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
 | switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
+The characteristics rows came after that run and have not yet been part of a whole `signoff run`. Each bench was run alone with `signoff sim signoff/csa.toml BENCH`, on the benches of revision f5a66b8 and the same mix of extracted and schematic cells. The noise and linearity benches ran at all five corners, and the rejection bench on 30 mismatch samples at tt. Their figures are listed below.
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| noise_out_20 (own row) | at most 4 mV rms | 3.40 mV | ss_hot | 2.56 to 3.40 mV |
+| noise_out_5 (own row) | at most 4 mV rms | 3.32 mV | ss_hot | 2.49 to 3.32 mV |
+| psrr (own row) | at least 40 dB | 57.8 dB | tt sample 27, 10 MHz, 5 V/V | 57.8 to 69.6 dB |
+| cmrr_dc (own row) | at least 50 dB | 74.9 dB | tt sample 23, 20 V/V | 74.9 to 104.8 dB |
+| cmrr_10m (own row) | at least 30 dB | 58.9 dB | tt sample 22, 5 V/V | 58.9 to 78.1 dB |
+| linearity (own row) | at most 1 % | 0.33 % | ss_cold, vcm 0.2 V, 20 V/V | 0.13 to 0.33 % |
+
+Referred to the input, the output noise at tt is 0.152 mV rms at 20 V/V and 0.597 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The poly resistors give 1.88 mV of the 3.11 mV at the output at 20 V/V, and the noise bench fails if they give none.
+
 The planted faults and the rows that caught them in that run are listed below.
 
 | Fault | Slip | Caught by |
