@@ -120,8 +120,86 @@ The stretch rows (150 MHz in each range) are printed and gate nothing. The
 kit's sky130_fd_sc_hd Liberty stops at 100 C and 1.95 V, so the flow's slow
 corner is ss at 1.60 V and 100 C and its fast corner ff at 1.95 V and -40 C.
 The logic's timing at 125 C and 1.98 V rests on the transistor-level top
-bench, which runs csa_ctrl as kit cells at every corner. ngspice has no
-noise in transient, and no noise figure is given.
+bench, which runs csa_ctrl as kit cells at every corner.
+
+The rows noise_out_20, noise_out_5, psrr, cmrr_dc, cmrr_10m and linearity
+came after the CI run, so the table above does not hold them yet. Each of
+their benches was run alone with ``signoff sim signoff/csa.toml BENCH`` on
+the benches of revision f5a66b8 and the same extracted core. Noise and
+linearity ran at all five corners and the rejection rows on 30 mismatch
+samples at tt. Their figures are given in the table below, where the typical
+figure is the one at tt, or the mean of the tt figures.
+
+.. list-table:: Characteristics from single-bench runs
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - noise_out_20
+     - Output noise, outp - outn, 10 kHz to 1 GHz, 20 V/V
+     - every corner
+     - 2.555
+     - 3.109
+     - 3.404
+     - mV rms
+     - max 4
+   * - noise_out_5
+     - Output noise, outp - outn, 10 kHz to 1 GHz, 5 V/V
+     - every corner
+     - 2.495
+     - 3.027
+     - 3.322
+     - mV rms
+     - max 4
+   * - psrr
+     - Supply rejection, input-referred, 1 MHz and 10 MHz, worse range
+     - 30 samples at tt
+     - 57.75
+     - 60.53
+     - 69.59
+     - dB
+     - min 40
+   * - cmrr_dc
+     - Common-mode rejection, input-referred, DC, worse range
+     - 30 samples at tt
+     - 74.88
+     - 85.42
+     - 104.8
+     - dB
+     - min 50
+   * - cmrr_10m
+     - Common-mode rejection, input-referred, 10 MHz, worse range
+     - 30 samples at tt
+     - 58.94
+     - 69.48
+     - 78.13
+     - dB
+     - min 30
+   * - linearity
+     - Departure from the best straight line, full-scale input, worse range
+     - every corner; vcm 0, 0.2
+     - 0.1328
+     - 0.1765
+     - 0.3285
+     - % of 400 mV
+     - max 1
+
+The noise is integrated by .noise with the inputs fed through 100 Ohm and
+the outputs loaded by 70 fF. Referred to the input, it is 0.152 mV rms at
+20 V/V and 0.597 mV rms at 5 V/V at tt, and the spot density at 1 MHz is
+11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The rejection is the differential
+gain over the gain from the supply or the input common mode to the
+differential output, read on mismatch samples because the nominal circuit
+is symmetric. The 10 Hz point of the ac run stands for DC, and a transfer
+function analysis of sample 1 gave the same 82.4 dB. Linearity is taken
+from a DC sweep of 21 points over 20 mV each way at 20 V/V and 80 mV each
+way at 5 V/V, against the least-squares line.
 
 5 Typical curves
 ================
@@ -140,6 +218,12 @@ extracted core.
 
    Response to an input step that gives 400 mV at the output, 20 mV at
    20 V/V and 80 mV at 5 V/V (bench step, vcm 0 V).
+
+.. figure:: figures/curve_noise.png
+
+   Output noise density of both ranges at tt, ss_cold and ff_hot (bench
+   noise, vcm 0.1 V). Drawn from ``signoff sim signoff/csa.toml noise``
+   at 04867fc, not from the CI run.
 
 .. figure:: figures/curve_offset.png
 
