@@ -22,9 +22,10 @@ rinn   sinn inn 100
 cinp   inp 0 50f
 cinn   inn 0 50f
 
-* range and trim code, static
-vrng   rng5   0 {rng*vdd}
-vrngb  rng5_b 0 {(1-rng)*vdd}
+* range and trim code, static; the range levels ride on the supply as the
+* logic's outputs do
+erng   rng5   0 vdd 0 {rng}
+erngb  rng5_b 0 vdd 0 {1-rng}
 vt5    trim_5 0 0
 vt4    trim_4 0 0
 vt3    trim_3 0 0
