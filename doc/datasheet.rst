@@ -125,7 +125,7 @@ bench, which runs csa_ctrl as kit cells at every corner.
 The rows noise_out_20, noise_out_5, psrr, cmrr_dc, cmrr_10m and linearity
 came after the CI run, so the table above does not hold them yet. Each of
 their benches was run alone with ``signoff sim signoff/csa.toml BENCH`` on
-the benches of revision f5a66b8 and the same extracted core. Noise and
+the benches of revision 9709321 and the same extracted core. Noise and
 linearity ran at all five corners and the rejection rows on 30 mismatch
 samples at tt. Their figures are given in the table below, where the typical
 figure is the one at tt, or the mean of the tt figures.
@@ -196,7 +196,8 @@ the outputs loaded by 70 fF. Referred to the input, it is 0.152 mV rms at
 11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The rejection is the differential
 gain over the gain from the supply or the input common mode to the
 differential output, read on mismatch samples because the nominal circuit
-is symmetric. The 10 Hz point of the ac run stands for DC, and a transfer
+is symmetric. In the supply runs the range levels follow the supply, as
+csa_ctrl's outputs do. The 10 Hz point of the ac run stands for DC, and a transfer
 function analysis of sample 1 gave the same 82.4 dB. Linearity is taken
 from a DC sweep of 21 points over 20 mV each way at 20 V/V and 80 mV each
 way at 5 V/V, against the least-squares line.

@@ -60,7 +60,7 @@ The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
 | switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
-The characteristics rows came after that run and have not yet been part of a whole `signoff run`. Each bench was run alone with `signoff sim signoff/csa.toml BENCH`, on the benches of revision f5a66b8 and the same mix of extracted and schematic cells. The noise and linearity benches ran at all five corners, and the rejection bench on 30 mismatch samples at tt. Their figures are listed below.
+The characteristics rows came after that run and have not yet been part of a whole `signoff run`. Each bench was run alone with `signoff sim signoff/csa.toml BENCH`, on the benches of revision 9709321 and the same mix of extracted and schematic cells. The noise and linearity benches ran at all five corners, and the rejection bench on 30 mismatch samples at tt. Their figures are listed below.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
