@@ -160,14 +160,17 @@ extracted core.
 ---------------
 
 The gain is set by the degeneration R_deg of the input pair against the
-feedback resistor R_F of the transimpedance stage. In the 20 V/V range the
-range switch in csa_degen is off, and R_deg is the two 5 V/V resistors R5
-with the two 20 V/V resistors R20 in series. In the 5 V/V range the switch
-shorts R20. C_P lies across each R20, so its zero acts in the 20 V/V range
-only, where it lifts the bandwidth to that of the 5 V/V range. Every resistor
-of the path is res_high_po, and the constant-g_m bias tracks the pair's
-g_m*R, so the gain holds over the corners to within the function row's
-limit.
+feedback resistor R_F of the transimpedance stage. In csa_degen the two
+5 V/V resistors R5 join the source nodes through the centre tap ct, and a
+branch of the two 20 V/V resistors R20 with the range switch between them
+lies across R5. In the 5 V/V range rng5 is high and drives the switch's gate
+high, so the switch is off and R_deg is R5 alone. In the 20 V/V range rng5
+is low and drives the gate low. The switch is then on and puts the branch of
+R20 and C_P across R5, which lowers R_deg. C_P lies across each R20, so its
+zero acts in the 20 V/V range only, where it lifts the bandwidth to that of
+the 5 V/V range. Every resistor of the path is res_high_po, and the
+constant-g_m bias tracks the pair's g_m*R, so the gain holds over the
+corners to within the function row's limit.
 
 6.2 Range change
 ----------------
