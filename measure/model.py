@@ -166,7 +166,6 @@ def model_parameters(fits):
 # reset after alterparam rebuilds the circuit from the changed parameters.
 
 VALUE = re.compile(r"^vod_(\d+) = (\S+)$")
-FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
 
 def write_deck(folder, header, netlist, fixture):
@@ -252,15 +251,7 @@ def simulate_transistors(folder):
         raise ModelError(f"fixture {FIXTURE} missing")
     deck = write_deck(folder, header, netlist, FIXTURE.resolve())
     output = batch(folder, deck.name, LOG)
-    check_operating_points((folder / LOG).read_text())
     return parse_points(output, finite(temperature, "SIGNOFF_TEMP"))
-
-
-def check_operating_points(log):
-    """A failed operating point falls back on a transient one with no error."""
-    for line in log.splitlines():
-        if FALLBACK.search(line):
-            raise ModelError(f"ngspice: {line.strip()[:100]}")
 
 
 # ============================================================================

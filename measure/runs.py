@@ -11,7 +11,10 @@ from pathlib import Path
 
 from measure.waves import MeasureError
 
-TROUBLE = re.compile(r"error|singular|abort|too small|not found|failed|fatal", re.IGNORECASE)
+# When every stepping fails, ngspice falls back on a transient operating
+# point and logs only notes, so that fallback counts as trouble too.
+TROUBLE = re.compile(r"error|transient op|singular|abort|too small|not found|failed|fatal",
+                     re.IGNORECASE)
 BENIGN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 
 
@@ -25,11 +28,15 @@ def environment_file(name):
     return path
 
 
+def trouble(line):
+    line = line.strip()
+    return bool(TROUBLE.search(line)) and not BENIGN.match(line)
+
+
 def check_log(text):
     for line in text.splitlines():
-        line = line.strip()
-        if TROUBLE.search(line) and not BENIGN.match(line):
-            raise MeasureError(f"ngspice: {line[:100]}")
+        if trouble(line):
+            raise MeasureError(f"ngspice: {line.strip()[:100]}")
 
 
 def batch(folder, deck, log):

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.runs import environment_file, report
+from measure.runs import environment_file, report, trouble
 from measure.waves import MeasureError
 
 FIXTURE = Path("benches/dc_fixture.sp")
@@ -100,10 +100,7 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"^Reference value\s*:",
     r"^option SCALE: Scale is set to \S+ for instance and model parameters$",
 )]
-TROUBLE = re.compile(r"error|transient op|singular|abort|too small|not found|failed|fatal",
-                     re.IGNORECASE)
 QUESTION = re.compile(r"\?\s*$")
-BENIGN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$")
 
 
 class Session:
@@ -120,7 +117,7 @@ class Session:
 
         try:
             for line in self.run(["set numdgt=12"]):
-                if TROUBLE.search(line) and not BENIGN.match(line.strip()):
+                if trouble(line):
                     raise TrimError(f"ngspice, loading the deck: {line.strip()[:100]}")
         except BaseException:
             self.kill()
@@ -187,7 +184,7 @@ def parse_point(lines, temperature):
                 raise TrimError(f"unparsed ngspice line: {text[:100]}")
         elif analysis:
             temperatures.append(float(analysis.group(1)))
-        elif TROUBLE.search(text) and not BENIGN.match(text):
+        elif trouble(text):
             raise TrimError(f"ngspice: {text[:100]}")
         elif not (any(pattern.match(text) for pattern in CHATTER)
                   or text.startswith(("Note:", "Warning:"))):

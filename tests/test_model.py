@@ -367,12 +367,6 @@ def test_spice_with_a_missing_analysis_fails():
         model.parse_points(spice_output(POINT_VALUES, analyses=13), 27.0)
 
 
-def test_transient_operating_point_fails():
-    model.check_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    with pytest.raises(ModelError, match="Transient op started"):
-        model.check_operating_points("Warning: source stepping failed\nNote: Transient op started\n")
-
-
 def test_deck_lists_every_point(tmp_path):
     deck = model.write_deck(tmp_path, "header.spice", "cells.spice", "fixture.sp").read_text()
     assert deck.startswith("CSA-100 ")

@@ -30,3 +30,17 @@ def test_command_without_run_folder_fails(module):
 def test_ngspice_error_fails():
     with pytest.raises(MeasureError, match="ngspice"):
         runs.check_log("Circuit: x\nError: unknown subckt: csa_bias_open\n")
+
+
+def test_transient_operating_point_fails():
+    log = (ROOT / "tests" / "cases" / "op_fallback.log").read_text()
+    with pytest.raises(MeasureError, match="Transient op started"):
+        runs.check_log(log)
+
+
+def test_direct_operating_point_passes():
+    runs.check_log((ROOT / "tests" / "cases" / "op_direct.log").read_text())
+
+
+def test_failed_gmin_stepping_alone_passes():
+    runs.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
