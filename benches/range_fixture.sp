@@ -4,8 +4,12 @@
 * The input ramps through 20 mV in the 20 V/V range, range_req then asks
 * for 5 V/V, the logic changes range on the next cycle_start, and the input
 * ramps back through 50 mV. The marker fit is high where the output has
-* settled and the ramp is fitted. The including deck sets vdd, vcm and the
+* settled and the ramp is fitted, and the marker hold where the input rests
+* at zero, once in each range. The including deck sets vdd, vcm and the
 * trim codes code20 and code5.
+*
+* ngspice deals mismatch in instance order, so the bench's own cells follow
+* the amplifier. A seed then gives the amplifier the trim bench's sample.
 
 .include ../spice/csa.spice
 
@@ -13,8 +17,10 @@
 vsup   vdd 0 {vdd}
 
 * sense ramp through 100 Ohm and 50 fF of routing
-vinp   sinp 0 pwl(0 {vcm-5m} 0.2u {vcm-5m} 0.7u {vcm+5m} 1.1u {vcm+5m} 1.6u {vcm-20m} 1.7u {vcm-20m})
-vinn   sinn 0 pwl(0 {vcm+5m} 0.2u {vcm+5m} 0.7u {vcm-5m} 1.1u {vcm-5m} 1.6u {vcm+20m} 1.7u {vcm+20m})
+vinp   sinp 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm-5m} 0.2u {vcm-5m} 0.7u {vcm+5m} 1.1u {vcm+5m}
++                1.6u {vcm-20m} 1.62u {vcm-20m} 1.63u {vcm} 1.78u {vcm})
+vinn   sinn 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm+5m} 0.2u {vcm+5m} 0.7u {vcm-5m} 1.1u {vcm-5m}
++                1.6u {vcm+20m} 1.62u {vcm+20m} 1.63u {vcm} 1.78u {vcm})
 rinp   sinp inp 100
 rinn   sinn inn 100
 cinp   inp 0 50f
@@ -26,10 +32,6 @@ vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
 vcyc   cyc_s 0 pulse(0 {vdd} 170n 0.2n 0.2n 19.8n 200n)
 vrst   rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
 vreq   req_s 0 pwl(0 0 0.72u 0 0.7202u {vdd})
-xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
-xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
-xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
-xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
 
 * trim pins of each range on its signed code
 * A negative code sets trim[5], which lowers outp - outn.
@@ -52,22 +54,31 @@ xdut   vdd 0 inp inn outp outn range_req clk cycle_start rst_n
 + trim20_5 trim20_4 trim20_3 trim20_2 trim20_1 trim20_0
 + trim5_5 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0 range_act  csa
 
+* logic input buffers
+xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
+xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
+xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
+xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
+
 * comparator inputs
 cinp_c outp 0 70f
 cinn_c outn 0 70f
 
-* fit windows
+* fit and hold windows
+* Each hold spans four clock periods, so the clock's feedthrough averages out.
 vfit   fit 0 pwl(0 0 0.25u 0 0.2501u 1 0.68u 1 0.6801u 0 1.15u 0 1.1501u 1 1.58u 1 1.5801u 0)
+vhold  hold 0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 1.68u 0 1.6801u 1 1.76u 1 1.7601u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save sinp sinn outp outn range_act fit
-tran 0.1n 1.7u 0 0.2n
+save sinp sinn outp outn range_act fit hold
+tran 0.1n 1.78u 0 0.2n
 let vin = v(sinp) - v(sinn)
 let vod = v(outp) - v(outn)
 let rng = v(range_act)
 let fit = v(fit)
-wrdata top.txt vin vod rng fit
+let hold = v(hold)
+wrdata top.txt vin vod rng fit hold
 .endc
 

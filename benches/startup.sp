@@ -38,10 +38,6 @@ vclk    clk_s  0  0
 vcyc    cyc_s  0  0
 vrst    rst_s  0  0
 vreq    req_s  0  0
-xbclk   clk_s  0  0  vdd  vdd  clk          sky130_fd_sc_hd__clkbuf_2
-xbcyc   cyc_s  0  0  vdd  vdd  cycle_start  sky130_fd_sc_hd__buf_2
-xbrst   rst_s  0  0  vdd  vdd  rst_n        sky130_fd_sc_hd__buf_2
-xbreq   req_s  0  0  vdd  vdd  range_req    sky130_fd_sc_hd__buf_2
 
 * trim codes held at zero
 vtrim   trim_zero  0  0
@@ -49,6 +45,12 @@ vtrim   trim_zero  0  0
 xdut    vdd_dut 0 inp inn outp outn range_req clk cycle_start rst_n
 + trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
 + trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero range_act  csa
+
+* logic input buffers, after the amplifier so that it keeps its mismatch draw
+xbclk   clk_s  0  0  vdd  vdd  clk          sky130_fd_sc_hd__clkbuf_2
+xbcyc   cyc_s  0  0  vdd  vdd  cycle_start  sky130_fd_sc_hd__buf_2
+xbrst   rst_s  0  0  vdd  vdd  rst_n        sky130_fd_sc_hd__buf_2
+xbreq   req_s  0  0  vdd  vdd  range_req    sky130_fd_sc_hd__buf_2
 
 * comparator inputs
 cinp_c  outp  0  70f

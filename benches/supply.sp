@@ -23,10 +23,6 @@ vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
 vcyc   cyc_s 0 pulse(0 {vdd} 30n 0.2n 0.2n 19.8n 40n)
 vrst   rst_s 0 pwl(0 0 20n 0 20.2n {vdd})
 vreq   req_s 0 {req*vdd}
-xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
-xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
-xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
-xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
 
 vtrim  trim_zero 0 0
 
@@ -35,6 +31,12 @@ vdut   vdd vdd_dut 0
 xdut   vdd_dut 0 inp inn outp outn range_req clk cycle_start rst_n
 + trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
 + trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero range_act  csa
+
+* logic input buffers, after the amplifier so that it keeps its mismatch draw
+xbclk  clk_s 0 0 vdd vdd clk         sky130_fd_sc_hd__clkbuf_2
+xbcyc  cyc_s 0 0 vdd vdd cycle_start sky130_fd_sc_hd__buf_2
+xbrst  rst_s 0 0 vdd vdd rst_n       sky130_fd_sc_hd__buf_2
+xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
 
 * comparator inputs
 cinp_c outp 0 70f

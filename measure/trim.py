@@ -315,7 +315,8 @@ def chosen_codes(bench):
     results = {}
     for name, rng in RANGES:
         code, offsets = search_code(lambda code: bench.offset(rng, code))
-        results[name] = {"code": code, "offset": offsets[0], "trim_27": abs(offsets[code])}
+        results[name] = {"code": code, "offset": offsets[0], "residual": offsets[code],
+                         "trim_27": abs(offsets[code])}
     return results
 
 

@@ -409,6 +409,35 @@ def gain_error_percent(gain_20, gain_5):
     return 100 * max(abs(gain_20 / 20 - 1), abs(gain_5 / 5 - 1))
 
 
+def hold_windows(time, hold):
+    """(start, stop) of every stretch where the marker hold is high."""
+    if hold[0] > 0.5 or hold[-1] > 0.5:
+        raise MeasureError("a hold window is open at an end of the record")
+    edges = [when for when, _ in crossings(time, hold, 0.5)]
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def held_offset(time, vin, vod, rng, fit, hold, high):
+    """Input offset of one range where the input rests, against the range's fitted gain."""
+    check_increasing(time, "time", strict=False)
+    threshold = rng.max() / 2
+    name = "high" if high else "low"
+    chosen = []
+    for start, stop in hold_windows(time, hold):
+        state = rng[(time > start) & (time < stop)] > threshold
+        if state.size == 0:
+            raise MeasureError(f"the hold window at {start:.4g} s holds no samples")
+        if state.any() != state.all():
+            raise MeasureError(f"rng changes inside the hold window at {start:.4g} s")
+        if state.all() == high:
+            chosen.append((start, stop))
+    if len(chosen) != 1:
+        raise MeasureError(f"{len(chosen)} hold windows with rng {name}, expected 1")
+    start, stop = chosen[0]
+    slope, _ = range_line(vin, vod, rng, fit, high)
+    return window_mean(time, vod, start, stop) / slope - window_mean(time, vin, start, stop)
+
+
 def switch_error(time, vin, vod, rng, fit):
     check_increasing(time, "time", strict=False)
     changes = crossings(time, rng, rng.max() / 2)

@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
-# test_switch.py   Trim pins of the range-change bench and its deck
+# test_switch.py   Range-change bench: trim pins, deck and trimmed sample
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import switch  # noqa: E402
+from measure import switch                 # noqa: E402
+from measure.waves import MeasureError    # noqa: E402
 
 FIXTURE = ROOT / "benches" / "range_fixture.sp"
 PIN = re.compile(r"^(v\(trim(20|5)_(\d)\)) = (\S+)$")
@@ -71,3 +74,72 @@ def test_deck_sets_both_codes_ahead_of_the_fixture(tmp_path):
     assert lines[3] == ".param code20=-9 code5=12"
     assert lines[4] == f'.include "{FIXTURE}"'
     assert lines[-1] == ".end"
+
+
+WHOLE = ["range_fixture.sp", "dc_fixture.sp", "startup.sp", "supply.sp", "offset.sp", "ac.sp",
+         "step.sp"]
+
+
+@pytest.mark.parametrize("bench", WHOLE)
+def test_whole_amplifier_comes_first(bench):
+    """ngspice deals mismatch in instance order, so the amplifier is the first instance."""
+    instances = [line.split()[0].lower() for line in (ROOT / "benches" / bench).read_text().splitlines()
+                 if line[:1].lower() == "x"]
+    assert instances and instances[0] == "xdut"
+
+
+def test_range_fixture_buffers_follow_the_amplifier():
+    instances = [line.split()[0] for line in FIXTURE.read_text().splitlines()
+                 if line[:1].lower() == "x"]
+    assert instances == ["xdut", "xbclk", "xbcyc", "xbrst", "xbreq"]
+
+
+# ============================================================================
+# Trimmed sample
+# ============================================================================
+
+RESIDUALS = {"20": 0.165e-3, "5": -0.023e-3}
+
+
+def test_held_offsets_at_the_residuals_pass():
+    switch.check_sample({"20": 0.165e-3 + 0.04e-3, "5": -0.023e-3 - 0.04e-3}, RESIDUALS)
+
+
+@pytest.mark.parametrize("name", ["20", "5"])
+@pytest.mark.parametrize("error", [0.06e-3, -0.06e-3])
+def test_held_offset_off_the_residual_fails(name, error):
+    held = dict(RESIDUALS)
+    held[name] += error
+    with pytest.raises(MeasureError, match=f"{name} V/V range: held offset .* not the trimmed"):
+        switch.check_sample(held, RESIDUALS)
+
+
+@pytest.mark.parametrize("held, residuals", [
+    ({"20": 0.165e-3}, RESIDUALS),
+    (RESIDUALS, {"20": 0.165e-3, "5": None}),
+    ({"20": 0.165e-3, "5": math.nan}, RESIDUALS),
+])
+def test_missing_held_offset_or_residual_fails(held, residuals):
+    with pytest.raises(MeasureError, match="5 V/V range: held offset or trim residual"):
+        switch.check_sample(held, residuals)
+
+
+def test_held_offsets_read_from_the_run(tmp_path):
+    time = np.linspace(0, 1.78e-6, 17801)
+    corners = [0, 0.14e-6, 0.15e-6, 0.2e-6, 0.7e-6, 1.1e-6, 1.6e-6, 1.62e-6, 1.63e-6, 1.78e-6]
+    vin = np.interp(time, corners, [0, 0, -10e-3, -10e-3, 10e-3, 10e-3, -40e-3, -40e-3, 0, 0])
+    rng = np.where(time > 0.97e-6, 1.8, 0.0)
+    vod = np.where(rng > 0.9, 5.0 * (vin - 0.2e-3), 20.0 * (vin + 0.1e-3))
+    fit = ((time > 0.25e-6) & (time < 0.68e-6)) | ((time > 1.15e-6) & (time < 1.58e-6))
+    hold = ((time > 0.06e-6) & (time < 0.14e-6)) | ((time > 1.68e-6) & (time < 1.76e-6))
+    columns = [time, vin, vod, rng, fit, hold]
+    lines = [" time vin vod rng fit hold"]
+    lines += [" " + " ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    (tmp_path / "top.txt").write_text("\n".join(lines) + "\n")
+    held = switch.held_offsets(tmp_path)
+    assert held["20"] == pytest.approx(0.1e-3, abs=1e-7)
+    assert held["5"] == pytest.approx(-0.2e-3, abs=1e-7)
+
+    (tmp_path / "top.txt").write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="hold"):
+        switch.held_offsets(tmp_path)

@@ -448,3 +448,74 @@ def test_change_too_near_the_end_fails():
     cut = time < CHANGES[1] + 20e-9
     with pytest.raises(MeasureError, match="within 30 ns"):
         waves.switch_error(time[cut], vin[cut], vod[cut], rng[cut], fit[cut])
+
+
+# ============================================================================
+# Held offset (switch)
+# ============================================================================
+# The record follows the range fixture: a rest at zero in each range, ramps
+# in the fit windows, and an output that lags the input by 2 ns, which a
+# fitted intercept would read as offset.
+
+HOLD_STOP = 1.78e-6
+HOLDS = ((0.06e-6, 0.14e-6), (1.68e-6, 1.76e-6))
+LAG = 2e-9
+
+
+def hold_record(offset_20, offset_5, gain_20=20.3, gain_5=4.95):
+    time = jittered_time(HOLD_STOP, 0.1e-9, 0.5e-9, 5)
+    corners = [0, 0.14e-6, 0.15e-6, 0.2e-6, 0.7e-6, 1.1e-6, 1.6e-6, 1.62e-6, 1.63e-6, HOLD_STOP]
+    levels = [0, 0, -10e-3, -10e-3, 10e-3, 10e-3, -40e-3, -40e-3, 0, 0]
+    vin = np.interp(time, corners, levels)
+    rng = np.interp(time, [0, 0.97e-6, 0.971e-6, HOLD_STOP], [0, 0, 1.8, 1.8])
+    high = rng > 0.9
+    lagging = np.interp(time - LAG, corners, levels)
+    vod = np.where(high, gain_5 * (lagging + offset_5), gain_20 * (lagging + offset_20))
+    vod += 2e-3 * np.sin(2 * np.pi * 50e6 * time)
+    fit = np.interp(time, [0, 0.25e-6, 0.2501e-6, 0.68e-6, 0.6801e-6, 1.15e-6, 1.1501e-6,
+                           1.58e-6, 1.5801e-6, HOLD_STOP], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    hold = np.zeros_like(time)
+    for start, stop in HOLDS:
+        hold[(time >= start) & (time <= stop)] = 1.0
+    return time, vin, vod, rng, fit, hold
+
+
+@pytest.mark.parametrize("offset_20, offset_5", [(0.165e-3, -0.023e-3), (-0.4e-3, 0.2e-3)])
+def test_held_offset_of_each_range(offset_20, offset_5):
+    record = hold_record(offset_20, offset_5)
+    assert waves.held_offset(*record, high=False) == pytest.approx(offset_20, abs=2e-6)
+    assert waves.held_offset(*record, high=True) == pytest.approx(offset_5, abs=2e-6)
+
+
+def test_fitted_intercept_reads_the_lag():
+    time, vin, vod, rng, fit, _ = hold_record(0.0, 0.0)
+    slope, intercept = waves.range_line(vin, vod, rng, fit, high=True)
+    assert abs(intercept / slope) > 0.15e-3
+
+
+def test_range_without_hold_window_fails():
+    time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
+    hold[time > 1e-6] = 0.0
+    with pytest.raises(MeasureError, match="0 hold windows with rng high"):
+        waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
+
+
+def test_two_hold_windows_in_one_range_fail():
+    time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
+    hold[(time > 0.3e-6) & (time < 0.35e-6)] = 1.0
+    with pytest.raises(MeasureError, match="2 hold windows with rng low"):
+        waves.held_offset(time, vin, vod, rng, fit, hold, high=False)
+
+
+def test_hold_across_the_range_change_fails():
+    time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
+    hold[(time > 0.95e-6) & (time < 1.0e-6)] = 1.0
+    with pytest.raises(MeasureError, match="rng changes inside"):
+        waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
+
+
+def test_hold_open_at_the_end_fails():
+    time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
+    hold[time > 1.7e-6] = 1.0
+    with pytest.raises(MeasureError, match="open at an end"):
+        waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
