@@ -15,11 +15,13 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 FLOW_GDS := $(BUILD)/flow/results/sky130hd/csa_ctrl/base/6_final.gds
+COPIED   := csa_pair csa_degen
+DEVICES  := $(COPIED:%=$(BUILD)/benches/%_devices.spice)
 
-.PHONY: all netlists layout views datasheet deps test check-tools unit signoff top flow offset100 \
-        crossings clean
+.PHONY: all netlists devices layout views datasheet deps test check-tools unit signoff top flow \
+        offset100 crossings clean
 
-all: netlists ctrl layout
+all: netlists devices ctrl layout
 
 include mk/ctrl.mk
 
@@ -36,8 +38,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem $(HOME)/.xschem
 	    -o $(BUILD)/xschem -N $*.spice $<
 	test -s $@
 
-$(BUILD)/xschem $(BUILD)/layout $(HOME)/.xschem:
+$(BUILD)/xschem $(BUILD)/benches $(BUILD)/layout $(HOME)/.xschem:
 	mkdir -p $@
+
+# Bare copies of schematic devices for the cell benches of csa_pair and
+# csa_degen, so that a resize reaches them
+devices: $(DEVICES)
+
+$(BUILD)/benches/%_devices.spice: $(BUILD)/xschem/%.spice scripts/bench_devices.py | $(BUILD)/benches
+	$(PYTHON) scripts/bench_devices.py $< -o $@
 
 # ============================================================================
 # Drawn cells

@@ -3,7 +3,10 @@
 * Two copies of the pair's devices on 200 uA tails, in their well on ct,
 * hold sp and sn where the amplifier holds them at each corner. The
 * resistance is taken from the change of current and voltage between two
-* input levels 20 mV apart.
+* input levels 20 mV apart. The copies come from the built netlist of
+* csa_pair, so they follow every resize.
+
+.include ../build/benches/csa_pair_devices.spice
 
 .param vdd=1.8 vcm=0.1 rng=0
 
@@ -25,10 +28,8 @@ rinn   ginn_s ginn 100
 vx     xd 0 0.6
 itp    vdd sp 200u
 itn    vdd sn 200u
-xmp    xd ginp sp ct sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmn    xd ginn sn ct sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.4
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+xmp    xd ginp sp ct  csa_pair_mp
+xmn    xd ginn sn ct  csa_pair_mn
 
 * the cell, with an ammeter on sp
 vmsp   sp spc 0

@@ -5,7 +5,12 @@
 * gate, and the channel drop out of the reading. What is left is the
 * capacitance that the degeneration sees to AC ground, which sets the zero
 * of the 5 V/V range. The same reading on bare copies of the schematic's
-* devices, with the schematic's junction areas, is subtracted.
+* devices, with the schematic's junction areas, is subtracted. The copies
+* and R5 come from the built netlists of csa_pair and csa_degen, so they
+* follow every resize.
+
+.include ../build/benches/csa_pair_devices.spice
+.include ../build/benches/csa_degen_devices.spice
 
 .param vdd=1.8 vcm=0.1 vx=0.6
 
@@ -42,8 +47,8 @@ edp    xp xp_s sp spq 1
 edn    xn xn_s sn snq 1
 
 * 5 V/V degeneration from sp to sn, its centre tap held as a virtual ground
-xr5p   ct sp 0 sky130_fd_pr__res_high_po W=2 L=15.55
-xr5n   sn ct 0 sky130_fd_pr__res_high_po W=2 L=15.55
+xr5p   ct sp 0  csa_degen_r5p
+xr5n   sn ct 0  csa_degen_r5n
 cct    ct 0 1u
 
 xdut   vdd 0 inp inn sp sn xp xn ibp ct  csa_pair
@@ -64,20 +69,16 @@ rinpr  gpr_b inpr 100
 rinnr  gnr_b innr 100
 edpr   xpr xp_s spr spqr 1
 ednr   xnr xn_s snr snqr 1
-xr5pr  ctr spr 0 sky130_fd_pr__res_high_po W=2 L=15.55
-xr5nr  snr ctr 0 sky130_fd_pr__res_high_po W=2 L=15.55
+xr5pr  ctr spr 0  csa_degen_r5p
+xr5nr  snr ctr 0  csa_degen_r5n
 cctr   ctr 0 1u
 
-xmtp   spr ibp stpr vdd sky130_fd_pr__pfet_01v8 L=2 W=200 nf=20 ad=29 as=34.8 pd=205.8 ps=246.96
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmtn   snr ibp stnr vdd sky130_fd_pr__pfet_01v8 L=2 W=200 nf=20 ad=29 as=34.8 pd=205.8 ps=246.96
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmp    xpr inpr spr ctr sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=52.2 as=43.5 pd=366.96 ps=305.8
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmn    xnr innr snr ctr sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=20 ad=52.2 as=43.5 pd=366.96 ps=305.8
-+      nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xrtp   stpr vdd 0 sky130_fd_pr__res_high_po W=28.3 L=41
-xrtn   stnr vdd 0 sky130_fd_pr__res_high_po W=28.3 L=41
+xmtp   spr ibp stpr vdd   csa_pair_mtp
+xmtn   snr ibp stnr vdd   csa_pair_mtn
+xmp    xpr inpr spr ctr   csa_pair_mp
+xmn    xnr innr snr ctr   csa_pair_mn
+xrtp   stpr vdd 0         csa_pair_rtp
+xrtn   stnr vdd 0         csa_pair_rtn
 
 .control
 ac lin 1 100meg 100meg
