@@ -60,7 +60,9 @@ The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
 | switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
-The planted faults and the rows that caught them in that run are listed below.
+That run's switch_error bench ran another mismatch sample than the trim bench (failure note on the switch bench's sample). Run again at revision cd15628 with `signoff sim signoff/csa.toml switch --corner tt --samples 2` on its trimmed samples, it gave 0.514 mV and 0.505 mV. The datasheet gives the figures of the CI run until the next one.
+
+The planted faults and the rows that caught them in the CI run are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
