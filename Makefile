@@ -7,16 +7,19 @@ PDK       ?= sky130A
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT PDK FLOW_HOME
 
-BUILD    := build
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS    := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
-NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-DRAWN    := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
-LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
-FLOW_GDS := $(BUILD)/flow/results/sky130hd/csa_ctrl/base/6_final.gds
-COPIED   := csa_pair csa_degen
-DEVICES  := $(COPIED:%=$(BUILD)/benches/%_devices.spice)
+BUILD     := build
+VENV      := $(BUILD)/venv
+PYTHON    := $(VENV)/bin/python3
+INSTALLED := $(VENV)/installed
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS     := csa_pair csa_degen csa_tia csa_sf csa_cmfb csa_bias csa_dac
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+DRAWN     := $(basename $(notdir $(wildcard layout/csa_*.tcl)))
+LAYOUTS   := $(DRAWN:%=$(BUILD)/layout/%.gds)
+FLOW_GDS  := $(BUILD)/flow/results/sky130hd/csa_ctrl/base/6_final.gds
+COPIED    := csa_pair csa_degen
+DEVICES   := $(COPIED:%=$(BUILD)/benches/%_devices.spice)
 
 .PHONY: all netlists devices layout views datasheet deps test check-tools unit signoff top flow \
         offset100 crossings clean
@@ -45,7 +48,8 @@ $(BUILD)/xschem $(BUILD)/benches $(BUILD)/layout $(HOME)/.xschem:
 # csa_degen, so that a resize reaches them
 devices: $(DEVICES)
 
-$(BUILD)/benches/%_devices.spice: $(BUILD)/xschem/%.spice scripts/bench_devices.py | $(BUILD)/benches
+$(BUILD)/benches/%_devices.spice: $(BUILD)/xschem/%.spice scripts/bench_devices.py \
+                                  | $(BUILD)/benches $(INSTALLED)
 	$(PYTHON) scripts/bench_devices.py $< -o $@
 
 # ============================================================================
@@ -57,12 +61,14 @@ $(BUILD)/benches/%_devices.spice: $(BUILD)/xschem/%.spice scripts/bench_devices.
 
 layout: $(LAYOUTS)
 
-# Pictures of the drawn cells for the datasheet, committed with their script
-views: $(LAYOUTS) $(FLOW_GDS)
+# Pictures of the drawn cells for the datasheet, committed with their script.
+# KLayout's Python module is installed only here, because nothing else uses it.
+views: $(LAYOUTS) $(FLOW_GDS) | $(INSTALLED)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-views.txt
 	for cell in $(DRAWN); do \
-	    python3 scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png || exit 1; \
+	    $(PYTHON) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
-	python3 scripts/layout_png.py $(FLOW_GDS) doc/figures/csa_ctrl.png
+	$(PYTHON) scripts/layout_png.py $(FLOW_GDS) doc/figures/csa_ctrl.png
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 	rm -f $@
@@ -71,25 +77,35 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/procs.tcl | $(BUILD)/layout
 	test -s $@
 
 # ============================================================================
+# Python packages
+# ============================================================================
+# Debian's own python3 refuses pip installs, so the packages go into a
+# virtual environment under build/, and every Python step of the Makefile
+# and of the sign-off configurations runs its interpreter.
+
+deps: $(INSTALLED)
+
+$(INSTALLED): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 # signoff ends OPEN while rows stand on signoff/pending, and exits 0 then.
 
-TOOLS    := xschem ngspice yosys iverilog vvp magic openroad klayout signoff python3
-PACKAGES := pytest==8.3.4 numpy>=1.24 matplotlib==3.10.8
-
-deps:
-	python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES:%='%')
+TOOLS := xschem ngspice yosys iverilog vvp magic openroad klayout signoff python3
 
 check-tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 unit: deps all
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+signoff: deps all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
@@ -111,10 +127,10 @@ top: deps all
 # routed GDS, the reports and each corner's timing log stay.
 
 flow: deps
-	python3 -m measure.flow
+	$(PYTHON) -m measure.flow
 
-$(FLOW_GDS): rtl/csa_ctrl.sv flow/config.mk flow/csa_ctrl.sdc
-	python3 -m measure.flow
+$(FLOW_GDS): rtl/csa_ctrl.sv flow/config.mk flow/csa_ctrl.sdc | $(INSTALLED)
+	$(PYTHON) -m measure.flow
 
 # ============================================================================
 # Longer runs outside CI
@@ -147,7 +163,8 @@ crossings: deps all
 RUN ?= $(error name the run, for example RUN='signoff run signoff/csa.toml at abc1234')
 
 datasheet: deps
-	python3 scripts/datasheet.py --run $(BUILD)/signoff/csa --name "$(RUN)" --out doc
+	$(PYTHON) scripts/datasheet.py --run $(BUILD)/signoff/csa --name "$(RUN)" --out doc
 
+# The virtual environment stays, because CI installs it ahead of make clean.
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(filter-out $(VENV),$(wildcard $(BUILD)/*))

@@ -39,7 +39,7 @@ $(CTRL_BUILD)/csa_ctrl.v: rtl/csa_ctrl.sv scripts/synth_ctrl.tcl mk/ctrl.mk \
 # ============================================================================
 
 $(CTRL_BUILD)/csa_ctrl.spice: $(CTRL_BUILD)/csa_ctrl.v scripts/netlist_ctrl.py \
-                              mk/ctrl.mk $(CTRL_CELLS)
+                              mk/ctrl.mk $(CTRL_CELLS) | $(INSTALLED)
 	$(PYTHON) scripts/netlist_ctrl.py --cells $(CTRL_CELLS) \
 	    --ports '$(strip $(CTRL_PORTS))' -o $@ $<
 

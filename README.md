@@ -108,7 +108,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While a row of a configuration (a key such as csa:spec:ROW) stands on signoff/pending, a clean run ends SIGNOFF OPEN. The project's own items there, the crossings and the stretch rows, are printed and gate nothing. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with its venv module (python3-venv on Debian), the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make deps` installs NumPy, pytest and Matplotlib (requirements.txt) into a virtual environment in build/venv, and every Python step, those of the sign-off configurations included, runs on its interpreter, so run it before a bare `signoff` command. `make clean` keeps it. `make views` adds KLayout's Python module to it (requirements-views.txt). The flow also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While a row of a configuration (a key such as csa:spec:ROW) stands on signoff/pending, a clean run ends SIGNOFF OPEN. The project's own items there, the crossings and the stretch rows, are printed and gate nothing. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
@@ -134,4 +134,5 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| requirements.txt, requirements-views.txt | Python packages of the virtual environment in build/venv |
 | doc/ | datasheet, design review, failure notes, crossings, layout notes, curves and pictures |
