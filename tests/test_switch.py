@@ -77,7 +77,7 @@ def test_deck_sets_both_codes_ahead_of_the_fixture(tmp_path):
 
 
 WHOLE = ["range_fixture.sp", "dc_fixture.sp", "startup.sp", "supply.sp", "offset.sp", "ac.sp",
-         "step.sp"]
+         "step.sp", "bias.sp"]
 
 
 @pytest.mark.parametrize("bench", WHOLE)
