@@ -60,6 +60,8 @@ The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
 | switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
 
+That run's switch_error bench ran another mismatch sample than the trim bench (failure note on the switch bench's sample). Run again at revision cd15628 with `signoff sim signoff/csa.toml switch --corner tt --samples 2` on its trimmed samples, it gave 0.514 mV and 0.505 mV. The datasheet gives the figures of the CI run until the next one.
+
 The characteristics rows came after that run and have not yet been part of a whole `signoff run`. Each bench was run alone with `signoff sim signoff/csa.toml BENCH`, on the benches of revision 9709321 and the same mix of extracted and schematic cells. The noise and linearity benches ran at all five corners, and the rejection bench on 30 mismatch samples at tt. Their figures are listed below.
 
 | Row | Limit | Worst | Where | Range |
@@ -73,7 +75,7 @@ The characteristics rows came after that run and have not yet been part of a who
 
 Referred to the input, the output noise at tt is 0.152 mV rms at 20 V/V and 0.597 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The poly resistors give 1.88 mV of the 3.11 mV at the output at 20 V/V, and the noise bench fails if they give none.
 
-The planted faults and the rows that caught them in that run are listed below.
+The planted faults and the rows that caught them in the CI run are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -119,7 +121,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 
 ## 5 Use
 
-The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with NumPy, pytest and Matplotlib, the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make views` also needs KLayout's Python module. It also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While a row of a configuration (a key such as csa:spec:ROW) stands on signoff/pending, a clean run ends SIGNOFF OPEN. The project's own items there, the crossings and the stretch rows, are printed and gate nothing. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
+The flow needs xschem, ngspice, Magic, Yosys, Icarus Verilog, OpenROAD, KLayout, Python 3 with its venv module (python3-venv on Debian), the SKY130 PDK under PDK_ROOT (default /opt/pdk) and the stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), into which nothing is written. `make deps` installs NumPy, pytest and Matplotlib (requirements.txt) into a virtual environment in build/venv, and every Python step, those of the sign-off configurations included, runs on its interpreter, so run it before a bare `signoff` command. `make clean` keeps it. `make views` adds KLayout's Python module to it (requirements-views.txt). The flow also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While a row of a configuration (a key such as csa:spec:ROW) stands on signoff/pending, a clean run ends SIGNOFF OPEN. The project's own items there, the crossings and the stretch rows, are printed and gate nothing. `make datasheet RUN='...'` redraws the typical curves and the characteristics table of the datasheet from the last whole run of signoff/csa.toml in build/, naming the run as given.
 
 The main job builds the netlists and the logic and runs the whole amplifier at tt, printing the gain of both ranges from the top bench and the bandwidth of both ranges from the ac bench:
 
@@ -145,4 +147,5 @@ Continuous integration runs `.ci/run`, which installs the packages that the flow
 | measure/ | measurements that the benches' post scripts and the trim search run |
 | signoff/ | sign-off configurations, the locked limits and the pending list; signoff/crossings/ holds the crossing corners, which CI does not run |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| requirements.txt, requirements-views.txt | Python packages of the virtual environment in build/venv |
 | doc/ | datasheet, design review, failure notes, crossings, layout notes, curves and pictures |
