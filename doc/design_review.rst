@@ -210,3 +210,59 @@ layouts (capacitance-only extraction) and the other cells as schematics.
        its net through its own tap ring and one strap
      - Fault pair_no_tap fails LVS of csa_pair
 
+   * - 21
+     - ``make deps`` ran pip on the first python3 on PATH, and Debian's own
+       python3 refuses it as externally managed, so .ci/run failed before
+       any build
+     - Serious
+     - The Python packages go into a virtual environment under build/venv,
+       made by ``make deps`` from requirements.txt, and every Python step of
+       the Makefile and of the configurations runs its interpreter. .ci/run
+       installs python3-venv where ensurepip is missing and puts the EDA
+       tools' folder on a bare PATH
+     - .ci/run on a clean clone with PATH=/usr/bin:/bin and an empty HOME
+   * - 22
+     - The shared check of ngspice's logs did not name the fallback to a
+       transient operating point, so a bias or switch bench could read a
+       metastable start
+     - Minor
+     - One trouble pattern in measure/runs.py, used by the batch runs, the
+       trim search and the model bench
+     - Unit tests on a log that shows the fallback and on one that does not
+       (tests/cases/op_fallback.log, op_direct.log)
+   * - 23
+     - The cell benches of csa_pair and csa_degen typed in copies of the
+       schematic's sizes, which would go stale after a resize (the pair
+       copies in the degeneration bench already had old junction areas)
+     - Minor
+     - scripts/bench_devices.py writes each device of the built netlists as
+       a subcircuit that the benches place
+     - Rows pair_source_cap and degen_ratio; the tails' resize from 200/2 um
+       to 140/2 um reached the pair bench with no edit to it
+   * - 24
+     - A whole-circuit bench's trimmed sample was another sample, because
+       the range fixture placed four kit buffers ahead of the amplifier and
+       ngspice deals mismatch in instance order
+     - Serious
+     - Every whole-circuit fixture places its own cells after the
+       amplifier, and the switch bench fails unless the offset that it reads
+       with the input held at zero is the trim bench's residual within
+       0.05 mV
+     - Row switch_error; unit tests of the held-offset check and of the
+       instance order of eight benches
+   * - 25
+     - The datasheet gave the range switch's states the wrong way round
+     - Minor
+     - The section on the gain ranges follows csa_degen: the switch is on in
+       the 20 V/V range, where it puts R20 and C_P across R5
+     - Reading the datasheet against the schematic
+   * - 26
+     - The amplifier's noise and rejection were not characterised, and a
+       threefold overdrive takes up to 22 ns to recover
+     - Serious
+     - Own rows noise_out_20 and noise_out_5 from .noise at every corner,
+       psrr, cmrr_dc and cmrr_10m on 30 mismatch samples at tt, and
+       linearity at every corner and both ends of the common-mode range.
+       The recovery is left to the blanking of switching edges, which is
+       not built yet
+     - Benches noise, rejection and linearity in the CI run
