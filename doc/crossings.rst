@@ -301,3 +301,34 @@ xp, set by V_GS of M_A, is 0.54 V, so the pair keeps 0.15 V of V_SD
 against a V_DS,sat of 0.12 V (an operating point of the dc fixture on the
 same netlists) and its output resistance falls. ff_hot_lv, vcm 0 V, reads
 9.96% for the same reason.
+
+4 Crossing rows in CI
+=====================
+
+The crossing corners became rows of their own in signoff/csa_crossings.toml,
+which CI runs whole beside signoff/csa.toml. It holds the ac, step, tia and
+top figures at tt and at the ten crossings to the limits of the locked rows
+of the same names. The tails of csa_pair were then narrowed to 140/2 um
+(failure note on the tails' headroom when cold), which brought bw_ratio and
+peak_5 at ss_rclow_cold and sf_cold within their limits. The run of
+``.ci/run`` on a clean clone at revision 7efd327, on the extracted core,
+ended SIGNOFF OPEN with these rows open on signoff/pending:
+
+.. list-table:: Crossing rows still missed at 7efd327
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Where
+   * - bw_5
+     - 94.0 MHz (at least 100 MHz)
+     - ff_rchigh_hot, vcm 0 V
+   * - damping_20, damping_5
+     - 0.763 (at most 0.75)
+     - ff_rchigh_hot
+   * - function
+     - 13.5 % (at most 10 %)
+     - fs_hot, vcm 0 V
+
+The tables of section 2 were not run again with ``make crossings`` on this
+revision.

@@ -688,7 +688,7 @@ model's 20 V/V bandwidth follows the slip.
 =============
 
 Every row of the specification is met in the CI run. The items below stay
-open, and the first five stand on signoff/pending with their figures.
+open, and the first four stand on signoff/pending with their figures.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -696,20 +696,20 @@ open, and the first five stand on signoff/pending with their figures.
 
    * - Item
      - State
-   * - Crossing ss_rclow_cold (ss, 1.62 V, -40 C, low R and C, vcm 0.2 V)
-     - bw_ratio 1.241 (at most 1.2) and peak_5 1.22 dB (at most 1 dB),
-       from ``make crossings`` (doc/crossings.rst). The transimpedance
-       stage's f0 follows the passives and the source-node zero the
-       transistors
-   * - Crossing sf_cold (sf, 1.62 V, -40 C, vcm 0.2 V)
-     - bw_ratio 1.243, same cause
    * - Crossing ff_rchigh_hot (ff, 1.98 V, 125 C, high R and C)
-     - bw_5 95.8 MHz at vcm 0 V and damping 0.763
-   * - Crossing fs_hot (fs, 1.98 V, 125 C, vcm 0 V)
-     - function 13.5 % (at most 10 %), with 0.15 V of V_SD on the pair
-       against 0.12 V of V_DS,sat
+     - bw_5 94.0 MHz at vcm 0 V (at least 100 MHz) and damping 0.763 (at
+       most 0.75), rows of signoff/csa_crossings.toml. The stage's open-loop
+       gain falls when hot while the passives are slow
+   * - Crossings fs_hot and ff_hot_lv, vcm 0 V
+     - function 13.5 % and 10.4 % (at most 10 %). The pair keeps 0.15 V of
+       V_SD against 0.12 V of V_DS,sat at fs_hot, and the range switch's
+       spread accounts for about 1 % of the loss (failure note on the
+       switch's share)
+   * - Tracking bias of the transimpedance stage
+     - not built yet. The three crossing misses above wait on it and on the
+       re-centring of the stage
    * - Stretch rows, 150 MHz in each range
-     - 127.1 MHz at 20 V/V and 130.3 MHz at 5 V/V at ss_hot in the CI run.
+     - 126.6 MHz at 20 V/V and 126.7 MHz at 5 V/V at ss_hot in the CI run.
        Printed, and gating nothing
    * - Offset margin at 5 V/V
      - ``make offset100`` gave 1.95 mV on the extracted core, against the

@@ -26,7 +26,7 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 doc/datasheet.rst is the datasheet of CSA-100. It gives every row with its conditions, its least, typical and greatest figure and its source, the typical curves, the operation, the layout, the model and what stays open.
 
-The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run` on a clean clone at revision 91dc397, which ended SIGNOFF PASS with its three planted faults caught. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), and csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run` on a clean clone at revision 91dc397 (the datasheet's characteristics table gives those of the CI run at 7efd327, which also ended SIGNOFF PASS with all 35 items of the amplifier's rows met), which ended SIGNOFF PASS with its three planted faults caught. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), and csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
