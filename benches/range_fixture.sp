@@ -1,12 +1,14 @@
 * ----------------------------------------------------------------------------
 * range_fixture.sp   Whole amplifier on a sense ramp with a range change
 * ----------------------------------------------------------------------------
-* The input ramps through 20 mV in the 20 V/V range, range_req then asks
-* for 5 V/V, the logic changes range on the next cycle_start, and the input
-* ramps back through 50 mV. The marker fit is high where the output has
-* settled and the ramp is fitted, and the marker hold where the input rests
-* at zero, once in each range. The including deck sets vdd, vcm and the
-* trim codes code20 and code5.
+* The input ramps through 20 mV in the 20 V/V range and rests, range_req
+* then asks for 5 V/V, the logic changes range on the next cycle_start, and
+* the input ramps back through 50 mV. The marker fit is high where the
+* output has settled and the ramp is fitted, the marker hold where the
+* input rests at zero, once in each range, and the marker final over the
+* last clock period of the rest after the range change, closed before the
+* next ramp starts. The including deck sets vdd, vcm and the trim codes
+* code20 and code5.
 *
 * ngspice deals mismatch in instance order, so the bench's own cells follow
 * the amplifier. A seed then gives the amplifier the trim bench's sample.
@@ -17,21 +19,25 @@
 vsup   vdd 0 {vdd}
 
 * sense ramp through 100 Ohm and 50 fF of routing
-vinp   sinp 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm-5m} 0.2u {vcm-5m} 0.7u {vcm+5m} 1.1u {vcm+5m}
-+                1.6u {vcm-20m} 1.62u {vcm-20m} 1.63u {vcm} 1.78u {vcm})
-vinn   sinn 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm+5m} 0.2u {vcm+5m} 0.7u {vcm-5m} 1.1u {vcm-5m}
-+                1.6u {vcm+20m} 1.62u {vcm+20m} 1.63u {vcm} 1.78u {vcm})
+* The ramps last 150 ns. The amplifier follows them within a few ns, so
+* a fitted slope is its gain, while the fitted intercept carries the lag.
+vinp   sinp 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm-5m} 0.16u {vcm-5m} 0.31u {vcm+5m} 0.44u {vcm+5m}
++                0.59u {vcm-20m} 0.61u {vcm-20m} 0.62u {vcm} 0.76u {vcm})
+vinn   sinn 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm+5m} 0.16u {vcm+5m} 0.31u {vcm-5m} 0.44u {vcm-5m}
++                0.59u {vcm+20m} 0.61u {vcm+20m} 0.62u {vcm} 0.76u {vcm})
 rinp   sinp inp 100
 rinn   sinn inn 100
 cinp   inp 0 50f
 cinn   inn 0 50f
 
 * logic inputs through kit buffers: 50 MHz clock, a switching cycle of
-* 200 ns, reset released at 40 ns, range_req raised at 0.72 us
+* 200 ns, reset released at 40 ns, range_req raised at 0.325 us
+* The request falls between clock edges, passes the synchroniser by 360 ns
+* and is loaded on the clk edge at 380 ns, inside the cycle_start pulse.
 vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
 vcyc   cyc_s 0 pulse(0 {vdd} 170n 0.2n 0.2n 19.8n 200n)
 vrst   rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
-vreq   req_s 0 pwl(0 0 0.72u 0 0.7202u {vdd})
+vreq   req_s 0 pwl(0 0 0.325u 0 0.3252u {vdd})
 
 * trim pins of each range on its signed code
 * A negative code sets trim[5], which lowers outp - outn.
@@ -64,21 +70,26 @@ xbreq  req_s 0 0 vdd vdd range_req   sky130_fd_sc_hd__buf_2
 cinp_c outp 0 70f
 cinn_c outn 0 70f
 
-* fit and hold windows
-* Each hold spans four clock periods, so the clock's feedthrough averages out.
-vfit   fit 0 pwl(0 0 0.25u 0 0.2501u 1 0.68u 1 0.6801u 0 1.15u 0 1.1501u 1 1.58u 1 1.5801u 0)
-vhold  hold 0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 1.68u 0 1.6801u 1 1.76u 1 1.7601u 0)
+* fit, hold and final windows
+* Each spans whole clock periods, so the clock's feedthrough averages out.
+vfit   fit   0 pwl(0 0 0.18u 0 0.1801u 1 0.30u 1 0.3001u 0 0.46u 0 0.4601u 1 0.58u 1 0.5801u 0)
+vhold  hold  0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 0.66u 0 0.6601u 1 0.74u 1 0.7401u 0)
+vfinal final 0 pwl(0 0 0.419u 0 0.4191u 1 0.439u 1 0.4391u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
-save sinp sinn outp outn range_act fit hold
-tran 0.1n 1.78u 0 0.2n
+save sinp sinn outp outn range_act fit hold final
+
+* The clock and input edges set their own breakpoints, so the step limit
+* only keeps the ramps and the settling after the range change sampled.
+tran 0.1n 0.76u 0 0.5n
 let vin = v(sinp) - v(sinn)
 let vod = v(outp) - v(outn)
 let rng = v(range_act)
 let fit = v(fit)
 let hold = v(hold)
-wrdata top.txt vin vod rng fit hold
+let final = v(final)
+wrdata top.txt vin vod rng fit hold final
 .endc
 

@@ -96,15 +96,17 @@ def post_startup(folder):
 
 
 def post_top(folder):
-    data = read_waves(folder / "top.txt", "time", real=["vin", "vod", "rng", "fit"])
+    data = read_waves(folder / "top.txt", "time", real=["vin", "vod", "rng", "fit", "final"])
     signals = data["vin"], data["vod"], data["rng"], data["fit"]
     gain_20 = waves.range_gain(*signals, high=False)
     gain_5 = waves.range_gain(*signals, high=True)
+    switch_err = waves.switch_error(data["time"], data["vin"], data["vod"], data["rng"],
+                                    data["final"])
     return {
         "gain_20": gain_20,
         "gain_5": gain_5,
         "gain_err_pct": waves.gain_error_percent(gain_20, gain_5),
-        "switch_err_mv": waves.switch_error(data["time"], *signals) * 1e3,
+        "switch_err_mv": switch_err * 1e3,
     }
 
 

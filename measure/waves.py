@@ -385,6 +385,7 @@ def startup_time(time, vsup, current):
 
 MINIMUM_SPAN = 5e-3
 SWITCH_DELAY = 30e-9
+INPUT_REST = 1e-6
 
 
 def range_line(vin, vod, rng, fit, high):
@@ -409,11 +410,11 @@ def gain_error_percent(gain_20, gain_5):
     return 100 * max(abs(gain_20 / 20 - 1), abs(gain_5 / 5 - 1))
 
 
-def hold_windows(time, hold):
-    """(start, stop) of every stretch where the marker hold is high."""
-    if hold[0] > 0.5 or hold[-1] > 0.5:
-        raise MeasureError("a hold window is open at an end of the record")
-    edges = [when for when, _ in crossings(time, hold, 0.5)]
+def marker_windows(time, marker, name):
+    """(start, stop) of every stretch where a marker is high."""
+    if marker[0] > 0.5 or marker[-1] > 0.5:
+        raise MeasureError(f"a {name} window is open at an end of the record")
+    edges = [when for when, _ in crossings(time, marker, 0.5)]
     return list(zip(edges[0::2], edges[1::2]))
 
 
@@ -423,7 +424,7 @@ def held_offset(time, vin, vod, rng, fit, hold, high):
     threshold = rng.max() / 2
     name = "high" if high else "low"
     chosen = []
-    for start, stop in hold_windows(time, hold):
+    for start, stop in marker_windows(time, hold, "hold"):
         state = rng[(time > start) & (time < stop)] > threshold
         if state.size == 0:
             raise MeasureError(f"the hold window at {start:.4g} s holds no samples")
@@ -438,19 +439,35 @@ def held_offset(time, vin, vod, rng, fit, hold, high):
     return window_mean(time, vod, start, stop) / slope - window_mean(time, vin, start, stop)
 
 
-def switch_error(time, vin, vod, rng, fit):
+def switch_error(time, vin, vod, rng, final):
+    """Largest output error 30 ns after a range change.
+
+    The reference is the output's mean over the first final window after
+    that instant, where the input must still be what it was then, so the
+    lag of the output behind a ramp does not enter.
+    """
     check_increasing(time, "time", strict=False)
     changes = crossings(time, rng, rng.max() / 2)
     if not changes:
         raise MeasureError("rng never changes")
-    lines = {True: range_line(vin, vod, rng, fit, True),
-             False: range_line(vin, vod, rng, fit, False)}
+    windows = marker_windows(time, final, "final")
     worst = 0.0
-    for t_change, direction in changes:
+    for number, (t_change, _) in enumerate(changes):
         when = t_change + SWITCH_DELAY
         if when > time[-1]:
             raise MeasureError(f"record ends within 30 ns of the range change at {t_change:.4g} s")
-        slope, intercept = lines[direction > 0]
-        error = abs(value_at(time, vod, when) - (slope * value_at(time, vin, when) + intercept))
-        worst = max(worst, error)
+        later = [window for window in windows if window[0] >= when]
+        if not later:
+            raise MeasureError(f"no final window after the range change at {t_change:.4g} s")
+        start, stop = later[0]
+        if number + 1 < len(changes) and changes[number + 1][0] < stop:
+            raise MeasureError(f"rng changes again before the final window at {start:.4g} s")
+
+        level = value_at(time, vin, when)
+        inside = (time >= when) & (time <= stop)
+        if np.any(np.abs(vin[inside] - level) > INPUT_REST):
+            raise MeasureError(
+                f"vin moves between the range change at {t_change:.4g} s and its final window")
+        reference = window_mean(time, vod, start, stop)
+        worst = max(worst, abs(value_at(time, vod, when) - reference))
     return worst

@@ -350,18 +350,19 @@ def test_startup_missing_output(tmp_path):
 # ============================================================================
 
 def top_file(path, gain_20, gain_5, bump, drop=()):
-    changes, stop = (700e-9, 1400e-9), 2100e-9
+    changes, stop, segment = (700e-9, 1400e-9), 2100e-9, 700e-9
     time = np.linspace(0, stop, 4201)
     rng = np.interp(time, [0, changes[0] - 0.5e-9, changes[0] + 0.5e-9,
                            changes[1] - 0.5e-9, changes[1] + 0.5e-9, stop],
                     [0, 0, 1.8, 1.8, 0, 0])
-    phase = (time % 700e-9) / 700e-9
-    vin = np.where(rng > 0.9, 0.08, 0.02) * (0.2 + np.abs(phase - 0.5))
+    phase = (time % segment) / segment
+    vin = 0.02 * np.interp(phase, [0, 0.3, 0.5, 0.7, 1], [0.7, 0.7, 0.2, 0.7, 0.7])
     vod = np.where(rng > 0.9, gain_5 * vin, gain_20 * vin)
     after = time >= changes[1]
     vod[after] += bump * np.exp(-(time[after] - changes[1]) / 10e-9)
-    fit = ((phase > 0.2) & (phase < 0.9)).astype(float)
-    vectors = {"vin": vin, "vod": vod, "rng": rng, "fit": fit}
+    fit = ((phase > 0.32) & (phase < 0.68)).astype(float)
+    final = ((phase > 0.2) & (phase < 0.25)).astype(float)
+    vectors = {"vin": vin, "vod": vod, "rng": rng, "fit": fit, "final": final}
     for name in drop:
         del vectors[name]
     write_wrdata(path, "time", time, vectors)
@@ -377,9 +378,10 @@ def test_top(tmp_path):
     }, rel=1e-4)
 
 
-def test_top_missing_vector(tmp_path):
-    top_file(tmp_path / "top.txt", 20, 5, 0, drop=["fit"])
-    expect_failure(tmp_path, "top", "vector fit missing")
+@pytest.mark.parametrize("vector", ["fit", "final"])
+def test_top_missing_vector(tmp_path, vector):
+    top_file(tmp_path / "top.txt", 20, 5, 0, drop=[vector])
+    expect_failure(tmp_path, "top", f"vector {vector} missing")
 
 
 # ============================================================================

@@ -390,34 +390,50 @@ def test_band_is_one_percent():
 
 CHANGES = (700e-9, 1400e-9)
 TOP_STOP = 2100e-9
+SEGMENT = 700e-9
 
 
-def top_record(gain_20, gain_5, bump_first, bump_second):
+def top_input(time):
+    """A rest, a V-shaped ramp through 10 mV and a rest, in every segment."""
+    phase = (time % SEGMENT) / SEGMENT
+    shape = np.interp(phase, [0, 0.3, 0.5, 0.7, 1], [0.7, 0.7, 0.2, 0.7, 0.7])
+    return 0.02 * shape
+
+
+def top_record(gain_20, gain_5, bump_first, bump_second, lag=0.0):
     time = jittered_time(TOP_STOP, 0.2e-9, 1e-9, 3)
     rng = np.interp(time, [0, CHANGES[0] - 0.5e-9, CHANGES[0] + 0.5e-9,
                            CHANGES[1] - 0.5e-9, CHANGES[1] + 0.5e-9, TOP_STOP],
                     [0, 0, 1.8, 1.8, 0, 0])
-    phase = (time % 700e-9) / 700e-9
-    vin = np.where(rng > 0.9, 0.08, 0.02) * (0.2 + np.abs(phase - 0.5))
+    phase = (time % SEGMENT) / SEGMENT
+    vin = top_input(time)
+    lagging = top_input(time - lag)
     high = rng > 0.9
-    vod = np.where(high, gain_5 * vin + 0.01, gain_20 * vin - 0.02)
+    vod = np.where(high, gain_5 * lagging + 0.01, gain_20 * lagging - 0.02)
     for change, bump in zip(CHANGES, (bump_first, bump_second)):
         after = time >= change
         vod[after] += bump * np.exp(-(time[after] - change) / 10e-9)
-    fit = ((phase > 0.2) & (phase < 0.9)).astype(float)
-    return time, vin, vod, rng, fit
+    fit = ((phase > 0.32) & (phase < 0.68)).astype(float)
+    final = ((phase > 0.2) & (phase < 0.25)).astype(float)
+    return time, vin, vod, rng, fit, final
 
 
 @pytest.mark.parametrize("first, second", [(5e-3, 2e-3), (2e-3, 5e-3)])
 def test_switch_error_worse_crossing(first, second):
-    time, vin, vod, rng, fit = top_record(20.2, 4.9, first, second)
-    assert waves.switch_error(time, vin, vod, rng, fit) == pytest.approx(
+    time, vin, vod, rng, _, final = top_record(20.2, 4.9, first, second)
+    assert waves.switch_error(time, vin, vod, rng, final) == pytest.approx(
         max(first, second) * math.exp(-3), rel=1e-3)
+
+
+def test_switch_error_ignores_the_lag_behind_a_ramp():
+    time, vin, vod, rng, _, final = top_record(20.2, 4.9, 3e-3, 0, lag=2e-9)
+    assert waves.switch_error(time, vin, vod, rng, final) == pytest.approx(
+        3e-3 * math.exp(-3), rel=1e-3)
 
 
 @pytest.mark.parametrize("gain_20, gain_5, expected", [(20.2, 4.9, 2.0), (19.4, 5.05, 3.0)])
 def test_range_gains_and_error(gain_20, gain_5, expected):
-    _, vin, vod, rng, fit = top_record(gain_20, gain_5, 0, 0)
+    _, vin, vod, rng, fit, _ = top_record(gain_20, gain_5, 0, 0)
     measured_20 = waves.range_gain(vin, vod, rng, fit, high=False)
     measured_5 = waves.range_gain(vin, vod, rng, fit, high=True)
     assert measured_20 == pytest.approx(gain_20, rel=1e-9)
@@ -426,28 +442,56 @@ def test_range_gains_and_error(gain_20, gain_5, expected):
 
 
 def test_range_without_fit_samples_fails():
-    time, vin, vod, rng, fit = top_record(20, 5, 0, 0)
+    time, vin, vod, rng, fit, _ = top_record(20, 5, 0, 0)
     with pytest.raises(MeasureError, match="no fit samples with rng high"):
         waves.range_gain(vin, vod, rng, np.where(rng > 0.9, 0.0, fit), high=True)
 
 
 def test_narrow_input_span_fails():
-    time, vin, vod, rng, fit = top_record(20, 5, 0, 0)
+    time, vin, vod, rng, fit, _ = top_record(20, 5, 0, 0)
     with pytest.raises(MeasureError, match="spans"):
         waves.range_gain(vin * 0.1, vod, rng, fit, high=False)
 
 
 def test_range_that_never_changes_fails():
-    time, vin, vod, rng, fit = top_record(20, 5, 0, 0)
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
     with pytest.raises(MeasureError, match="never changes"):
-        waves.switch_error(time, vin, vod, np.zeros_like(rng), fit)
+        waves.switch_error(time, vin, vod, np.zeros_like(rng), final)
 
 
 def test_change_too_near_the_end_fails():
-    time, vin, vod, rng, fit = top_record(20, 5, 0, 0)
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
     cut = time < CHANGES[1] + 20e-9
     with pytest.raises(MeasureError, match="within 30 ns"):
-        waves.switch_error(time[cut], vin[cut], vod[cut], rng[cut], fit[cut])
+        waves.switch_error(time[cut], vin[cut], vod[cut], rng[cut], final[cut])
+
+
+def test_change_without_final_window_fails():
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
+    final[time > CHANGES[1]] = 0.0
+    with pytest.raises(MeasureError, match="no final window"):
+        waves.switch_error(time, vin, vod, rng, final)
+
+
+def test_input_moving_before_the_final_window_fails():
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
+    vin[(time > CHANGES[0] + 100e-9) & (time < CHANGES[0] + 120e-9)] += 0.1e-3
+    with pytest.raises(MeasureError, match="vin moves"):
+        waves.switch_error(time, vin, vod, rng, final)
+
+
+def test_second_change_before_the_final_window_fails():
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
+    rng = np.where((time > CHANGES[0] + 60e-9) & (time < CHANGES[1]), 0.0, rng)
+    with pytest.raises(MeasureError, match="changes again"):
+        waves.switch_error(time, vin, vod, rng, final)
+
+
+def test_final_window_open_at_the_end_fails():
+    time, vin, vod, rng, _, final = top_record(20, 5, 0, 0)
+    final[-5:] = 1.0
+    with pytest.raises(MeasureError, match="final window is open"):
+        waves.switch_error(time, vin, vod, rng, final)
 
 
 # ============================================================================
@@ -457,23 +501,23 @@ def test_change_too_near_the_end_fails():
 # in the fit windows, and an output that lags the input by 2 ns, which a
 # fitted intercept would read as offset.
 
-HOLD_STOP = 1.78e-6
-HOLDS = ((0.06e-6, 0.14e-6), (1.68e-6, 1.76e-6))
+HOLD_STOP = 0.76e-6
+HOLDS = ((0.06e-6, 0.14e-6), (0.66e-6, 0.74e-6))
 LAG = 2e-9
 
 
 def hold_record(offset_20, offset_5, gain_20=20.3, gain_5=4.95):
     time = jittered_time(HOLD_STOP, 0.1e-9, 0.5e-9, 5)
-    corners = [0, 0.14e-6, 0.15e-6, 0.2e-6, 0.7e-6, 1.1e-6, 1.6e-6, 1.62e-6, 1.63e-6, HOLD_STOP]
+    corners = [0, 0.14e-6, 0.15e-6, 0.16e-6, 0.31e-6, 0.44e-6, 0.59e-6, 0.61e-6, 0.62e-6, HOLD_STOP]
     levels = [0, 0, -10e-3, -10e-3, 10e-3, 10e-3, -40e-3, -40e-3, 0, 0]
     vin = np.interp(time, corners, levels)
-    rng = np.interp(time, [0, 0.97e-6, 0.971e-6, HOLD_STOP], [0, 0, 1.8, 1.8])
+    rng = np.interp(time, [0, 0.381e-6, 0.382e-6, HOLD_STOP], [0, 0, 1.8, 1.8])
     high = rng > 0.9
     lagging = np.interp(time - LAG, corners, levels)
     vod = np.where(high, gain_5 * (lagging + offset_5), gain_20 * (lagging + offset_20))
     vod += 2e-3 * np.sin(2 * np.pi * 50e6 * time)
-    fit = np.interp(time, [0, 0.25e-6, 0.2501e-6, 0.68e-6, 0.6801e-6, 1.15e-6, 1.1501e-6,
-                           1.58e-6, 1.5801e-6, HOLD_STOP], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    fit = np.interp(time, [0, 0.18e-6, 0.1801e-6, 0.30e-6, 0.3001e-6, 0.46e-6, 0.4601e-6,
+                           0.58e-6, 0.5801e-6, HOLD_STOP], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
     hold = np.zeros_like(time)
     for start, stop in HOLDS:
         hold[(time >= start) & (time <= stop)] = 1.0
@@ -495,7 +539,7 @@ def test_fitted_intercept_reads_the_lag():
 
 def test_range_without_hold_window_fails():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[time > 1e-6] = 0.0
+    hold[time > 0.5e-6] = 0.0
     with pytest.raises(MeasureError, match="0 hold windows with rng high"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
 
@@ -509,13 +553,13 @@ def test_two_hold_windows_in_one_range_fail():
 
 def test_hold_across_the_range_change_fails():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[(time > 0.95e-6) & (time < 1.0e-6)] = 1.0
+    hold[(time > 0.37e-6) & (time < 0.40e-6)] = 1.0
     with pytest.raises(MeasureError, match="rng changes inside"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
 
 
 def test_hold_open_at_the_end_fails():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[time > 1.7e-6] = 1.0
+    hold[time > 0.75e-6] = 1.0
     with pytest.raises(MeasureError, match="open at an end"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
