@@ -60,7 +60,10 @@ cinn_c  outn  0  70f
 * Ramps
 * ============================================================================
 * uic starts every node at 0 V, the state that the start-up circuit must
-* leave. Each run goes on 20 us past the end of its ramp.
+* leave. Each run goes on 12 us past the end of its ramp, so that a start-up
+* time up to the 10 us limit still leaves the quiet tail that the post needs.
+* The step limit samples each ramp at 20 points or more, and the start-up
+* itself is resolved by the timestep control.
 
 .control
 set num_threads = 1
@@ -81,10 +84,10 @@ foreach run 1 2
   save @m.xdut.xcore.xbias.xmdac.msky130_fd_pr__pfet_01v8_lvt[id]
 
   if $run eq 1
-    tran 1n 20.1u uic
+    tran 5n 12.1u uic
     set ramp = fast
   else
-    tran 20n 120u uic
+    tran 100n 112u uic
     set ramp = slow
   end
   let vsup  = v(vdd)
