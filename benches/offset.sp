@@ -1,7 +1,7 @@
 * offset.sp   Input-referred offset of both gain ranges
 * ----------------------------------------------------------------------------
-* Each mismatch sample sweeps the differential input through zero, and the
-* offset is read where the differential output crosses zero.
+* A servo sets vid from the differential output, so the operating point of
+* each range is the one with the output at zero, and the offset is -vid.
 
 .include ../spice/csa_core.spice
 
@@ -10,9 +10,9 @@
 * supply
 vsup   vdd 0 {vdd}
 
-* sense-resistor taps through 100 Ohm; vid is swept
+* sense-resistor taps through 100 Ohm; vid from the servo
 vcm    sinn 0 {vcm}
-vid    sinp sinn 0
+evid   sinp sinn outn outp 1000
 rinp   sinp inp 100
 rinn   sinn inn 100
 cinp   inp 0 50f
@@ -35,25 +35,24 @@ cinp_c outp 0 70f
 cinn_c outn 0 70f
 
 .control
-set wr_singlescale
-set wr_vecnames
-save outp outn
 
-* Every point of a dc sweep falls back on gmin stepping in the HSPICE
-* compatibility mode that the runs use, so the sweep takes 1 mV steps and
-* the zero crossing is interpolated.
+* The servo's gain of 1000 leaves outp - outn at -vid/1000, which is 20 uV
+* at the 20 mV edge of the input range. print goes to a file, so no value
+* reaches the log, where it would read as a figure.
 
 * 20 V/V range
-dc vid -20m 20m 1m
+op
+let vid = v(sinp) - v(sinn)
 let vod = v(outp) - v(outn)
-wrdata offset_20.txt vod
+print vid vod > offset_20.txt
 
 * 5 V/V range
 alterparam rng=1
 reset
-dc vid -20m 20m 1m
+op
+let vid = v(sinp) - v(sinn)
 let vod = v(outp) - v(outn)
-wrdata offset_5.txt vod
+print vid vod > offset_5.txt
 .endc
 
 .end

@@ -63,11 +63,12 @@ def post_tia(folder):
 def post_offset(folder):
     figures = {}
     for gain in RANGES:
-        data = read_waves(folder / f"offset_{gain}.txt", real=["vod"])
-        sweep = "vid" if "vid" in data else "v-sweep"
-        if sweep not in data or np.iscomplexobj(data[sweep]):
-            raise MeasureError(f"offset_{gain}.txt: neither vid nor v-sweep found")
-        figures[f"offset_{gain}"] = waves.input_offset(data[sweep], data["vod"]) * 1e3
+        point = waves.read_point(folder / f"offset_{gain}.txt", ("vid", "vod"))
+        try:
+            offset = waves.servo_offset(point["vid"], point["vod"])
+        except MeasureError as error:
+            raise MeasureError(f"offset_{gain}.txt: {error}")
+        figures[f"offset_{gain}"] = offset * 1e3
     return figures
 
 

@@ -332,6 +332,56 @@ def input_offset(vid, vod):
 
 
 # ============================================================================
+# Input-referred offset from a servo operating point (offset)
+# ============================================================================
+# The bench prints vid and vod of one operating point, a "name = value" line
+# each. The servo holds the output within SERVO_OUTPUT of zero (10 uV at the
+# input of the 5 V/V range) and the offset within the old sweep's span.
+
+SERVO_OUTPUT = 50e-6
+SERVO_SPAN = 20e-3
+
+
+def read_point(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: file missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text:
+            continue
+        name, equals, field = text.partition(" = ")
+        if not (equals and name.isidentifier() and field and " " not in field):
+            raise MeasureError(f"{path.name} line {number}: unparsed: {text[:40]}")
+        if name not in names:
+            raise MeasureError(f"{path.name} line {number}: unexpected value {name}")
+        if name in values:
+            raise MeasureError(f"{path.name}: {name} appears twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: not a number: {field[:40]}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: NaN or infinite value")
+        values[name] = value
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path.name}: {name} missing")
+    return values
+
+
+def servo_offset(vid, vod):
+    """Input-referred offset, -vid, where the servo holds the output at zero."""
+    if not abs(vod) <= SERVO_OUTPUT:
+        raise MeasureError(f"servo did not hold: outp - outn is {vod * 1e3:.4g} mV")
+    if not abs(vid) <= SERVO_SPAN:
+        raise MeasureError(f"servo did not hold: vid is {vid * 1e3:.4g} mV, outside "
+                           f"+-{SERVO_SPAN * 1e3:g} mV")
+    return -vid
+
+
+# ============================================================================
 # Mean supply current (supply)
 # ============================================================================
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -239,28 +240,68 @@ def test_tia_loop_gain_never_crossing(tmp_path):
 # offset
 # ============================================================================
 
+def offset_folder(folder, points):
+    for gain, (vid, vod) in points.items():
+        (folder / f"offset_{gain}.txt").write_text(f"vid = {vid:.10e}\nvod = {vod:.9e}\n")
+
+
 def test_offset(tmp_path):
-    sweep = np.linspace(-10e-3, 10e-3, 101)
-    write_wrdata(tmp_path / "offset_20.txt", "v-sweep", sweep, {"vod": 20 * (sweep - 1.7e-3)})
-    write_wrdata(tmp_path / "offset_5.txt", "v-sweep", sweep,
-                 {"vid": sweep[::-1], "vod": 5 * (sweep[::-1] + 2.2e-3)})
+    offset_folder(tmp_path, {"20": (1.7e-3, -1.7e-6), "5": (-2.2e-3, 2.2e-6)})
     code, figures, _ = post(tmp_path, "offset")
     assert code == 0
     assert figures == pytest.approx({"offset_20": -1.7, "offset_5": 2.2}, abs=1e-6)
 
 
-def test_offset_never_crossing(tmp_path):
-    sweep = np.linspace(-10e-3, 10e-3, 101)
-    write_wrdata(tmp_path / "offset_20.txt", "v-sweep", sweep, {"vod": 20 * (sweep - 1.7e-3)})
-    write_wrdata(tmp_path / "offset_5.txt", "v-sweep", sweep, {"vod": 5 * (sweep + 20e-3)})
-    expect_failure(tmp_path, "offset", "never crosses zero")
+@pytest.mark.parametrize("gain", ["20", "5"])
+def test_offset_missing_file(tmp_path, gain):
+    offset_folder(tmp_path, {"20": (1.7e-3, -1.7e-6), "5": (-2.2e-3, 2.2e-6)})
+    (tmp_path / f"offset_{gain}.txt").unlink()
+    expect_failure(tmp_path, "offset", f"offset_{gain}.txt: file missing")
 
 
-def test_offset_without_sweep(tmp_path):
-    sweep = np.linspace(-10e-3, 10e-3, 101)
-    for gain in ("20", "5"):
-        write_wrdata(tmp_path / f"offset_{gain}.txt", "index", sweep, {"vod": 20 * sweep})
-    expect_failure(tmp_path, "offset", "neither vid nor v-sweep")
+@pytest.mark.parametrize("text, message", [
+    ("vid = 1.7e-3\n", "vod missing"),
+    ("vid = 1.7e-3\nvod = -1.7e-6\nvid = 1.7e-3\n", "vid appears twice"),
+    ("vid = 1.7e-3\nvod = -1.7x-6\n", "not a number"),
+    ("vid = nan\nvod = -1.7e-6\n", "NaN"),
+    ("vid = 1.7e-3\nvod = -1.7e-6\nvcm = 0.1\n", "unexpected value vcm"),
+    ("vid = 1.7e-3\nError: no such vector vod\n", "unparsed"),
+    ("", "vid missing"),
+])
+def test_offset_garbled_file(tmp_path, text, message):
+    offset_folder(tmp_path, {"20": (1.7e-3, -1.7e-6)})
+    (tmp_path / "offset_5.txt").write_text(text)
+    code, figures, errors = post(tmp_path, "offset")
+    assert code != 0 and figures == {}
+    assert len(errors) == 1 and "offset_5.txt" in errors[0] and message in errors[0], errors
+
+
+@pytest.mark.parametrize("vid, vod, message", [
+    (1.7e-3, -0.2e-3, "outp - outn is -0.2 mV"),
+    (1.7e-3, 0.2e-3, "outp - outn is 0.2 mV"),
+    (25e-3, -25e-6, "vid is 25 mV"),
+    (-25e-3, 25e-6, "vid is -25 mV"),
+])
+def test_offset_servo_not_held(tmp_path, vid, vod, message):
+    offset_folder(tmp_path, {"20": (vid, vod), "5": (-2.2e-3, 2.2e-6)})
+    expect_failure(tmp_path, "offset", f"offset_20.txt: servo did not hold: {message}")
+
+
+def test_offset_bench_on_a_behavioural_core(tmp_path):
+    """benches/offset.sp in ngspice around a core of known offsets, then the post."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice").mkdir()
+    shutil.copy(ROOT / "benches" / "offset.sp", tmp_path / "benches")
+    shutil.copy(ROOT / "tests" / "cases" / "servo_core.spice", tmp_path / "spice" / "csa_core.spice")
+    run = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path / "benches",
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # the servo's loop gain is the range's gain times 1000
+    code, figures, errors = post(tmp_path / "benches", "offset")
+    assert code == 0, errors
+    assert figures == pytest.approx({"offset_20": 3.3 * 20000 / 20001,
+                                     "offset_5": -5.1 * 5000 / 5001}, rel=2e-6)
 
 
 # ============================================================================

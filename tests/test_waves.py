@@ -328,6 +328,51 @@ def test_offset_crossing_twice_fails():
         waves.input_offset(SWEEP, SWEEP ** 2 - 1e-5)
 
 
+@pytest.mark.parametrize("vid, offset", [(-1.3e-3, 1.3e-3), (2.7e-3, -2.7e-3)])
+def test_servo_offset_sign_and_value(vid, offset):
+    assert waves.servo_offset(vid, -vid / 1000) == pytest.approx(offset, abs=1e-12)
+
+
+@pytest.mark.parametrize("vid, vod, message", [
+    (1.3e-3, 60e-6, "outp - outn is 0.06 mV"),
+    (1.3e-3, -60e-6, "outp - outn is -0.06 mV"),
+    (1.3e-3, math.nan, "outp - outn is nan mV"),
+    (21e-3, -21e-6, "vid is 21 mV"),
+    (-21e-3, 21e-6, "vid is -21 mV"),
+])
+def test_servo_that_does_not_hold_fails(vid, vod, message):
+    with pytest.raises(MeasureError, match=f"servo did not hold: {message}"):
+        waves.servo_offset(vid, vod)
+
+
+def test_point_read(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("vid = 3.7972746784e-04\nvod = -3.797274678e-07\n\n")
+    assert waves.read_point(path, ("vid", "vod")) == {"vid": 3.7972746784e-04,
+                                                      "vod": -3.797274678e-07}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vid = 1e-3\n", "vod missing"),
+    ("vid = 1e-3\nvod = 1e-6\nvod = 1e-6\n", "vod appears twice"),
+    ("vid = 1e-3\nvod = 1e-6 2e-6\n", "line 2: unparsed"),
+    ("vid = 1e-3\nvod=1e-6\n", "line 2: unparsed"),
+    ("vid = 1e-3\nvod = 1e-\n", "line 2: not a number"),
+    ("vid = inf\nvod = 1e-6\n", "line 1: NaN or infinite"),
+    ("vid = 1e-3\nvcm = 0.1\nvod = 1e-6\n", "line 2: unexpected value vcm"),
+])
+def test_garbled_point_fails(tmp_path, text, message):
+    path = tmp_path / "point.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=f"point.txt.*{message}"):
+        waves.read_point(path, ("vid", "vod"))
+
+
+def test_missing_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="point.txt: file missing"):
+        waves.read_point(tmp_path / "point.txt", ("vid", "vod"))
+
+
 # ============================================================================
 # supply
 # ============================================================================
