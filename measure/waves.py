@@ -316,22 +316,6 @@ def step_gain(time, vin, vod):
 
 
 # ============================================================================
-# Input-referred offset from a dc sweep (offset)
-# ============================================================================
-
-def input_offset(vid, vod):
-    steps = np.diff(vid)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise MeasureError("vid sweep is not monotonic")
-    zeros = crossings(vid, vod, 0.0)
-    if not zeros:
-        raise MeasureError(f"vod never crosses zero for vid {vid.min():.4g}..{vid.max():.4g} V")
-    if len(zeros) > 1:
-        raise MeasureError(f"vod crosses zero {len(zeros)} times")
-    return -zeros[0][0]
-
-
-# ============================================================================
 # Input-referred offset from a servo operating point (offset)
 # ============================================================================
 # The bench prints vid and vod of one operating point, a "name = value" line

@@ -308,26 +308,6 @@ def test_output_that_does_not_move_fails():
 # offset
 # ============================================================================
 
-SWEEP = np.linspace(-10e-3, 10e-3, 201)
-
-
-@pytest.mark.parametrize("offset", [1.3e-3, -2.7e-3])
-def test_offset_sign_and_value(offset):
-    vod = 20 * (SWEEP + offset)
-    assert waves.input_offset(SWEEP, vod) == pytest.approx(offset, abs=1e-9)
-    assert waves.input_offset(SWEEP[::-1], vod[::-1]) == pytest.approx(offset, abs=1e-9)
-
-
-def test_offset_never_crossing_fails():
-    with pytest.raises(MeasureError, match="never crosses zero"):
-        waves.input_offset(SWEEP, 20 * (SWEEP + 15e-3))
-
-
-def test_offset_crossing_twice_fails():
-    with pytest.raises(MeasureError, match="crosses zero 2 times"):
-        waves.input_offset(SWEEP, SWEEP ** 2 - 1e-5)
-
-
 @pytest.mark.parametrize("vid, offset", [(-1.3e-3, 1.3e-3), (2.7e-3, -2.7e-3)])
 def test_servo_offset_sign_and_value(vid, offset):
     assert waves.servo_offset(vid, -vid / 1000) == pytest.approx(offset, abs=1e-12)
