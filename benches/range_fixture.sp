@@ -19,25 +19,25 @@
 vsup   vdd 0 {vdd}
 
 * sense ramp through 100 Ohm and 50 fF of routing
-* The ramps last 150 ns. The amplifier follows them within a few ns, so
+* The ramps last 110 ns. The amplifier follows them within a few ns, so
 * a fitted slope is its gain, while the fitted intercept carries the lag.
-vinp   sinp 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm-5m} 0.16u {vcm-5m} 0.31u {vcm+5m} 0.44u {vcm+5m}
-+                0.59u {vcm-20m} 0.61u {vcm-20m} 0.62u {vcm} 0.76u {vcm})
-vinn   sinn 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm+5m} 0.16u {vcm+5m} 0.31u {vcm-5m} 0.44u {vcm-5m}
-+                0.59u {vcm+20m} 0.61u {vcm+20m} 0.62u {vcm} 0.76u {vcm})
+vinp   sinp 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm-5m} 0.16u {vcm-5m} 0.27u {vcm+5m} 0.38u {vcm+5m}
++                0.49u {vcm-20m} 0.50u {vcm-20m} 0.51u {vcm} 0.65u {vcm})
+vinn   sinn 0 pwl(0 {vcm} 0.14u {vcm} 0.15u {vcm+5m} 0.16u {vcm+5m} 0.27u {vcm-5m} 0.38u {vcm-5m}
++                0.49u {vcm+20m} 0.50u {vcm+20m} 0.51u {vcm} 0.65u {vcm})
 rinp   sinp inp 100
 rinn   sinn inn 100
 cinp   inp 0 50f
 cinn   inn 0 50f
 
 * logic inputs through kit buffers: 50 MHz clock, a switching cycle of
-* 200 ns, reset released at 40 ns, range_req raised at 0.325 us
-* The request falls between clock edges, passes the synchroniser by 360 ns
-* and is loaded on the clk edge at 380 ns, inside the cycle_start pulse.
+* 200 ns, reset released at 40 ns, range_req raised at 265 ns
+* The request falls between clock edges, passes the synchroniser by 300 ns
+* and is loaded on the clk edge at 320 ns, inside the cycle_start pulse.
 vclk   clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
-vcyc   cyc_s 0 pulse(0 {vdd} 170n 0.2n 0.2n 19.8n 200n)
+vcyc   cyc_s 0 pulse(0 {vdd} 110n 0.2n 0.2n 19.8n 200n)
 vrst   rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
-vreq   req_s 0 pwl(0 0 0.325u 0 0.3252u {vdd})
+vreq   req_s 0 pwl(0 0 0.265u 0 0.2652u {vdd})
 
 * trim pins of each range on its signed code
 * A negative code sets trim[5], which lowers outp - outn.
@@ -72,9 +72,9 @@ cinn_c outn 0 70f
 
 * fit, hold and final windows
 * Each spans whole clock periods, so the clock's feedthrough averages out.
-vfit   fit   0 pwl(0 0 0.18u 0 0.1801u 1 0.30u 1 0.3001u 0 0.46u 0 0.4601u 1 0.58u 1 0.5801u 0)
-vhold  hold  0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 0.66u 0 0.6601u 1 0.74u 1 0.7401u 0)
-vfinal final 0 pwl(0 0 0.419u 0 0.4191u 1 0.439u 1 0.4391u 0)
+vfit   fit   0 pwl(0 0 0.18u 0 0.1801u 1 0.26u 1 0.2601u 0 0.40u 0 0.4001u 1 0.48u 1 0.4801u 0)
+vhold  hold  0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 0.56u 0 0.5601u 1 0.64u 1 0.6401u 0)
+vfinal final 0 pwl(0 0 0.359u 0 0.3591u 1 0.379u 1 0.3791u 0)
 
 .control
 set wr_singlescale
@@ -83,7 +83,7 @@ save sinp sinn outp outn range_act fit hold final
 
 * The clock and input edges set their own breakpoints, so the step limit
 * only keeps the ramps and the settling after the range change sampled.
-tran 0.1n 0.76u 0 0.5n
+tran 0.1n 0.65u 0 1n
 let vin = v(sinp) - v(sinn)
 let vod = v(outp) - v(outn)
 let rng = v(range_act)

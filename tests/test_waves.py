@@ -526,23 +526,23 @@ def test_final_window_open_at_the_end_fails():
 # in the fit windows, and an output that lags the input by 2 ns, which a
 # fitted intercept would read as offset.
 
-HOLD_STOP = 0.76e-6
-HOLDS = ((0.06e-6, 0.14e-6), (0.66e-6, 0.74e-6))
+HOLD_STOP = 0.65e-6
+HOLDS = ((0.06e-6, 0.14e-6), (0.56e-6, 0.64e-6))
 LAG = 2e-9
 
 
 def hold_record(offset_20, offset_5, gain_20=20.3, gain_5=4.95):
     time = jittered_time(HOLD_STOP, 0.1e-9, 0.5e-9, 5)
-    corners = [0, 0.14e-6, 0.15e-6, 0.16e-6, 0.31e-6, 0.44e-6, 0.59e-6, 0.61e-6, 0.62e-6, HOLD_STOP]
+    corners = [0, 0.14e-6, 0.15e-6, 0.16e-6, 0.27e-6, 0.38e-6, 0.49e-6, 0.50e-6, 0.51e-6, HOLD_STOP]
     levels = [0, 0, -10e-3, -10e-3, 10e-3, 10e-3, -40e-3, -40e-3, 0, 0]
     vin = np.interp(time, corners, levels)
-    rng = np.interp(time, [0, 0.381e-6, 0.382e-6, HOLD_STOP], [0, 0, 1.8, 1.8])
+    rng = np.interp(time, [0, 0.321e-6, 0.322e-6, HOLD_STOP], [0, 0, 1.8, 1.8])
     high = rng > 0.9
     lagging = np.interp(time - LAG, corners, levels)
     vod = np.where(high, gain_5 * (lagging + offset_5), gain_20 * (lagging + offset_20))
     vod += 2e-3 * np.sin(2 * np.pi * 50e6 * time)
-    fit = np.interp(time, [0, 0.18e-6, 0.1801e-6, 0.30e-6, 0.3001e-6, 0.46e-6, 0.4601e-6,
-                           0.58e-6, 0.5801e-6, HOLD_STOP], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    fit = np.interp(time, [0, 0.18e-6, 0.1801e-6, 0.26e-6, 0.2601e-6, 0.40e-6, 0.4001e-6,
+                           0.48e-6, 0.4801e-6, HOLD_STOP], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
     hold = np.zeros_like(time)
     for start, stop in HOLDS:
         hold[(time >= start) & (time <= stop)] = 1.0
@@ -571,20 +571,20 @@ def test_range_without_hold_window_fails():
 
 def test_two_hold_windows_in_one_range_fail():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[(time > 0.3e-6) & (time < 0.35e-6)] = 1.0
+    hold[(time > 0.2e-6) & (time < 0.25e-6)] = 1.0
     with pytest.raises(MeasureError, match="2 hold windows with rng low"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=False)
 
 
 def test_hold_across_the_range_change_fails():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[(time > 0.37e-6) & (time < 0.40e-6)] = 1.0
+    hold[(time > 0.31e-6) & (time < 0.34e-6)] = 1.0
     with pytest.raises(MeasureError, match="rng changes inside"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
 
 
 def test_hold_open_at_the_end_fails():
     time, vin, vod, rng, fit, hold = hold_record(0.1e-3, 0.1e-3)
-    hold[time > 0.75e-6] = 1.0
+    hold[time > 0.645e-6] = 1.0
     with pytest.raises(MeasureError, match="open at an end"):
         waves.held_offset(time, vin, vod, rng, fit, hold, high=True)
