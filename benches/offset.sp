@@ -10,13 +10,17 @@
 * supply
 vsup   vdd 0 {vdd}
 
-* sense-resistor taps through 100 Ohm; vid from the servo
+* sense-resistor taps through 100 Ohm, vid from the servo
 vcm    sinn 0 {vcm}
-evid   sinp sinn outn outp 1000
 rinp   sinp inp 100
 rinn   sinn inn 100
 cinp   inp 0 50f
 cinn   inn 0 50f
+
+* servo, vid = -1000 (outp - outn) within 20 mV, as in servo_fixture.sp
+gservo servo 0    outp outn 1u
+rservo servo 0    1g
+bvid   sinp  sinn v = 0.02 * tanh(v(servo) / 0.02)
 
 * range and trim code, static, trim at code 0
 vrng   rng5   0 {rng*vdd}
@@ -36,9 +40,10 @@ cinn_c outn 0 70f
 
 .control
 
-* The servo's gain of 1000 leaves outp - outn at -vid/1000, which is 20 uV
-* at the 20 mV edge of the input range. print goes to a file, so no value
-* reaches the log, where it would read as a figure.
+* print goes to a file, so no value reaches the log, where it would read as
+* a figure. The transient operating point, ngspice's last resort, is
+* skipped, because with the servo's loop it can run for many minutes.
+optran 1 1 1 0 1u 0
 
 * 20 V/V range
 op

@@ -297,11 +297,21 @@ def test_offset_bench_on_a_behavioural_core(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    # the servo's loop gain is the range's gain times 1000
+    # vid = -20 mV tanh(1000 vod / 20 mV) and vod = gain (vid + offset)
+    def held(offset, gain):
+        low, high = -20e-3, 20e-3
+        for _ in range(200):
+            vid = (low + high) / 2
+            if vid + 20e-3 * math.tanh(1000 * gain * (vid + offset) / 20e-3) > 0:
+                high = vid
+            else:
+                low = vid
+        return -(low + high) / 2 * 1e3
+
     code, figures, errors = post(tmp_path / "benches", "offset")
     assert code == 0, errors
-    assert figures == pytest.approx({"offset_20": 3.3 * 20000 / 20001,
-                                     "offset_5": -5.1 * 5000 / 5001}, rel=2e-6)
+    assert figures == pytest.approx({"offset_20": held(3.3e-3, 20),
+                                     "offset_5": held(-5.1e-3, 5)}, rel=2e-6)
 
 
 # ============================================================================
