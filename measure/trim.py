@@ -9,10 +9,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import waves
 from measure.runs import environment_file, report, trouble
 from measure.waves import MeasureError
 
-FIXTURE = Path("benches/dc_fixture.sp")
+FIXTURE = Path("benches/servo_fixture.sp")
 DECK = "trim.sp"
 LOG = "trim.log"
 POINTS = "trim_points.txt"
@@ -48,6 +49,8 @@ def predict_code(offset, step=STEP):
     return max(-CODE_LIMIT, min(CODE_LIMIT, code))
 
 
+# The model bench reads each code's offset from two operating points, at
+# vid = 0 and vid = PROBE, on the open amplifier.
 def input_offset(vod_zero, vod_probe, probe=PROBE):
     gain = (vod_probe - vod_zero) / probe
     if not gain > 0:
@@ -115,8 +118,10 @@ class Session:
             self.log.close()
             raise TrimError(f"cannot start ngspice: {error}")
 
+        # A transient operating point counts as trouble anyway, and with the
+        # servo's loop it can run for many minutes, so ngspice is told to skip it.
         try:
-            for line in self.run(["set numdgt=12"]):
+            for line in self.run(["set numdgt=12", "optran 1 1 1 0 1u 0"]):
                 if trouble(line):
                     raise TrimError(f"ngspice, loading the deck: {line.strip()[:100]}")
         except BaseException:
@@ -192,11 +197,11 @@ def parse_point(lines, temperature):
 
     if len(temperatures) != 1 or abs(temperatures[0] - temperature) > 1e-6:
         raise TrimError(f"operating point ran at {temperatures} C, expected {temperature} C")
-    if set(values) != {"trim_vod", "trim_vf"}:
+    if set(values) != {"trim_vid", "trim_vod", "trim_vf"}:
         raise TrimError(f"operating point printed {sorted(values)}")
     if not all(math.isfinite(value) for value in values.values()):
         raise TrimError("operating point printed a value that is not finite")
-    return values["trim_vod"], values["trim_vf"]
+    return values["trim_vid"], values["trim_vod"], values["trim_vf"]
 
 
 # ============================================================================
@@ -209,10 +214,10 @@ class Bench:
         self.points = points
         self.monitor = {}
 
-    def point(self, rng, code, vid, temperature):
+    def offset(self, rng, code, temperature=CHOICE_TEMPERATURE):
+        """Input-referred offset at a code, from the servo's operating point."""
         sign, magnitude = code_bits(code)
         lines = self.session.run([
-            f"alterparam vid={vid:.9g}",
             f"alterparam rng={rng}",
             f"alterparam s={sign}",
             f"alterparam m={magnitude}",
@@ -220,19 +225,19 @@ class Bench:
             f"option temp={temperature}",
             "destroy all",
             "op",
+            "let trim_vid = v(sinp) - v(sinn)",
             "let trim_vod = v(outp) - v(outn)",
             "let trim_vf = v(trim_monitor)",
-            "print trim_vod trim_vf",
+            "print trim_vid trim_vod trim_vf",
         ])
-        vod, monitor = parse_point(lines, temperature)
+        vid, vod, monitor = parse_point(lines, temperature)
         self.monitor.setdefault(temperature, []).append(monitor)
         self.points.write(f"{rng:3d} {code:5d} {sign:2d} {magnitude:3d} {temperature:5g} "
-                          f"{vid:8.4g} {vod:20.12e} {monitor:20.12e}\n")
-        return vod
-
-    def offset(self, rng, code, temperature=CHOICE_TEMPERATURE):
-        return input_offset(self.point(rng, code, 0.0, temperature),
-                            self.point(rng, code, PROBE, temperature))
+                          f"{vid:20.12e} {vod:20.12e} {monitor:20.12e}\n")
+        try:
+            return waves.servo_offset(vid, vod)
+        except MeasureError as error:
+            raise TrimError(f"range {rng}, code {code}, {temperature} C: {error}")
 
     def check_monitor(self):
         """The monitor diode's forward voltage must fall as temperature rises."""
@@ -293,7 +298,8 @@ def with_bench(work):
 
     deck = write_deck(folder, header, netlist, FIXTURE.resolve())
     with open(folder / POINTS, "w") as points:
-        points.write("rng  code  s   m  temp      vid                  vod                   vf\n")
+        points.write("rng  code  s   m  temp                  vid                  vod"
+                     "                   vf\n")
         session = Session(folder, deck.name)
         try:
             results = work(Bench(session, points))

@@ -316,7 +316,7 @@ def step_gain(time, vin, vod):
 
 
 # ============================================================================
-# Input-referred offset from a servo operating point (offset)
+# Input-referred offset from a servo operating point (offset, trim)
 # ============================================================================
 # The bench prints vid and vod of one operating point, a "name = value" line
 # each. The servo holds the output within SERVO_OUTPUT of zero (10 uV at the
