@@ -319,8 +319,9 @@ def step_gain(time, vin, vod):
 # Input-referred offset from a servo operating point (offset, trim)
 # ============================================================================
 # The bench prints vid and vod of one operating point, a "name = value" line
-# each. The servo holds the output within SERVO_OUTPUT of zero (10 uV at the
-# input of the 5 V/V range) and the offset within the old sweep's span.
+# each. The servo has held when the output is within SERVO_OUTPUT of zero
+# (10 uV at the input of the 5 V/V range) and vid within the 20 mV
+# full-scale input of the 20 V/V range.
 
 SERVO_OUTPUT = 50e-6
 SERVO_SPAN = 20e-3
