@@ -6,7 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from measure import characteristics, waves
 from measure.runs import report

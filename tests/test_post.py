@@ -291,7 +291,8 @@ def test_offset_bench_on_a_behavioural_core(tmp_path):
     """benches/offset.sp in ngspice around a core of known offsets, then the post."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "spice").mkdir()
-    shutil.copy(ROOT / "benches" / "offset.sp", tmp_path / "benches")
+    for bench in ("offset.sp", "servo_fixture.sp"):
+        shutil.copy(ROOT / "benches" / bench, tmp_path / "benches")
     shutil.copy(ROOT / "tests" / "cases" / "servo_core.spice", tmp_path / "spice" / "csa_core.spice")
     run = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path / "benches",
                          capture_output=True, text=True)

@@ -76,16 +76,36 @@ def test_deck_sets_both_codes_ahead_of_the_fixture(tmp_path):
     assert lines[-1] == ".end"
 
 
-WHOLE = ["range_fixture.sp", "dc_fixture.sp", "startup.sp", "supply.sp", "offset.sp", "ac.sp",
-         "step.sp", "bias.sp"]
+WHOLE = ["range_fixture.sp", "dc_fixture.sp", "servo_fixture.sp", "startup.sp", "supply.sp",
+         "offset.sp", "ac.sp", "step.sp", "bias.sp"]
+
+
+def bench_instances(path):
+    """Subcircuit instances of a bench in deck order, through its includes of other benches."""
+    instances = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            included = (path.parent / words[1].strip('"')).resolve()
+            if included.parent == path.parent.resolve():
+                instances += bench_instances(included)
+        elif line[:1].lower() == "x":
+            instances.append(words[0].lower())
+    return instances
 
 
 @pytest.mark.parametrize("bench", WHOLE)
 def test_whole_amplifier_comes_first(bench):
     """ngspice deals mismatch in instance order, so the amplifier is the first instance."""
-    instances = [line.split()[0].lower() for line in (ROOT / "benches" / bench).read_text().splitlines()
-                 if line[:1].lower() == "x"]
+    instances = bench_instances(ROOT / "benches" / bench)
     assert instances and instances[0] == "xdut"
+
+
+def test_included_bench_instances_are_counted(tmp_path):
+    (tmp_path / "inner.sp").write_text("xbuf a b buf\n")
+    (tmp_path / "outer.sp").write_text(".include ../spice/core.spice\n.include inner.sp\n"
+                                       "xdut a b core\n")
+    assert bench_instances(tmp_path / "outer.sp") == ["xbuf", "xdut"]
 
 
 def test_range_fixture_buffers_follow_the_amplifier():
