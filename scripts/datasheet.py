@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.post import BIAS_OUTPUTS
-from measure.waves import MeasureError, read_waves
+from measure.waves import MeasureError, crossings, read_waves
 
 GENERATOR = "scripts/datasheet.py"
 RANGES = (("20", "20 V/V"), ("5", "5 V/V"))
@@ -249,8 +249,12 @@ def plot_offset(spec, out, run):
 
 def plot_range(spec, out, run):
     data = read_waves(spec / "top" / "tt_vcm_0.0" / "top.txt", "time", real=["vod", "rng"])
+    changes = crossings(data["time"], data["rng"], data["rng"].max() / 2)
+    if not changes:
+        raise DatasheetError("top: range_act never changes")
     time = data["time"] * 1e9
-    window = (time > 740) & (time < 900)
+    change = changes[0][0] * 1e9
+    window = (time > change - 40) & (time < change + 120)
     fig, axes = figure("Range change 20 V/V to 5 V/V through csa_ctrl, tt, vcm 0 V")
     axes.plot(time[window], data["vod"][window] * 1e3, linewidth=1, label="outp - outn")
     axes.set_xlabel("Time (ns)")
@@ -263,9 +267,10 @@ def plot_range(spec, out, run):
 
 def plot_startup(spec, out, run):
     fig, panels = plt.subplots(1, 2, figsize=(7.0, 3.2), dpi=100, sharey=True)
-    for axes, (ramp, stop) in zip(panels, (("fast", 5), ("slow", 120))):
+    for axes, (ramp, stop) in zip(panels, (("fast", 5), ("slow", None))):
         data = read_waves(spec / "startup" / "tt" / f"startup_{ramp}.txt", "time",
                           real=list(BIAS_OUTPUTS))
+        stop = stop or data["time"][-1] * 1e6
         for name in BIAS_OUTPUTS:
             final = data[name][-1]
             if final == 0:
