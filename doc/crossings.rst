@@ -310,25 +310,83 @@ which CI runs whole beside signoff/csa.toml. It holds the ac, step, tia and
 top figures at tt and at the ten crossings to the limits of the locked rows
 of the same names. The tails of csa_pair were then narrowed to 140/2 um
 (failure note on the tails' headroom when cold), which brought bw_ratio and
-peak_5 at ss_rclow_cold and sf_cold within their limits. The run of
-``.ci/run`` on a clean clone at revision 7efd327, on the extracted core,
-ended SIGNOFF OPEN with these rows open on signoff/pending:
+peak_5 at ss_rclow_cold and sf_cold within their limits.
 
-.. list-table:: Crossing rows still missed at 7efd327
+The run of ``.ci/run`` on a clean clone at revision 293beb4, on the extracted
+core, ended SIGNOFF OPEN on this configuration with the missed rows below
+open on signoff/pending. Every row's figures in that run are listed in the
+table below, over tt and the ten crossings and, where the row sweeps it, both
+ends of the common-mode range.
+
+.. list-table:: Crossing rows in the CI run at 293beb4
    :header-rows: 1
 
    * - Row
+     - Limit
      - Worst figure
      - Where
-   * - bw_5
-     - 94.0 MHz (at least 100 MHz)
+     - Range
+     - Status
+   * - bw_20
+     - at least 100 MHz
+     - 100.14 MHz
      - ff_rchigh_hot, vcm 0 V
-   * - damping_20, damping_5
-     - 0.763 (at most 0.75)
+     - 100.1 to 212.4 MHz
+     - met
+   * - bw_5
+     - at least 100 MHz
+     - 94.03 MHz
+     - ff_rchigh_hot, vcm 0 V
+     - 94.0 to 253.6 MHz
+     - missed
+   * - bw_ratio
+     - 0.8 to 1.2
+     - 1.194
+     - ss_rclow_cold, vcm 0.2 V
+     - 0.922 to 1.194
+     - met
+   * - peak_20
+     - at most 1 dB
+     - 0.36 dB
+     - ss_rclow_cold, vcm 0.2 V
+     - 0 to 0.36 dB
+     - met
+   * - peak_5
+     - at most 1 dB
+     - 0.997 dB
+     - ss_rclow_cold, vcm 0.2 V
+     - 0 to 0.997 dB
+     - met
+   * - settle_20
+     - at most 20 ns
+     - 8.60 ns
+     - ss_cold_hv, vcm 0 V
+     - 5.84 to 8.60 ns
+     - met
+   * - settle_5
+     - at most 20 ns
+     - 8.52 ns
+     - ff_rchigh_cold, vcm 0.2 V
+     - 5.58 to 8.52 ns
+     - met
+   * - damping_20
+     - 0.55 to 0.75
+     - 0.763
      - ff_rchigh_hot
+     - 0.583 to 0.763
+     - missed
+   * - damping_5
+     - 0.55 to 0.75
+     - 0.762
+     - ff_rchigh_hot
+     - 0.583 to 0.762
+     - missed
    * - function
-     - 13.5 % (at most 10 %)
+     - at most 10 %
+     - 13.52 %
      - fs_hot, vcm 0 V
+     - 1.13 to 13.52 %
+     - missed
 
 The tables of section 2 were not run again with ``make crossings`` on this
 revision.

@@ -96,7 +96,7 @@ Every row of the specification is listed in the table below with its
 conditions, its least, typical and greatest figure over the corners or the
 mismatch samples, its unit and its limit. The figures come from the whole
 ``signoff run signoff/csa.toml`` of ``.ci/run`` on a clean clone at revision
-91dc397, called the CI run below. The corners are tt (1.80 V, 27 C), ss_cold
+293beb4, called the CI run below. The corners are tt (1.80 V, 27 C), ss_cold
 and ss_hot (ss transistors, 1.62 V, high resistance and capacitance, -40 C
 and 125 C), and ff_cold and ff_hot (ff transistors, 1.98 V, low resistance
 and capacitance, -40 C and 125 C), with the input common mode vcm at 0.1 V
@@ -122,78 +122,10 @@ corner is ss at 1.60 V and 100 C and its fast corner ff at 1.95 V and -40 C.
 The logic's timing at 125 C and 1.98 V rests on the transistor-level top
 bench, which runs csa_ctrl as kit cells at every corner.
 
-The rows noise_out_20, noise_out_5, psrr, cmrr_dc, cmrr_10m and linearity
-came after the CI run, so the table above does not hold them yet. Each of
-their benches was run alone with ``signoff sim signoff/csa.toml BENCH`` on
-the benches of revision 9709321 and the same extracted core. Noise and
-linearity ran at all five corners and the rejection rows on 30 mismatch
-samples at tt. Their figures are given in the table below, where the typical
-figure is the one at tt, or the mean of the tt figures.
-
-.. list-table:: Characteristics from single-bench runs
-   :header-rows: 1
-
-   * - Row
-     - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-   * - noise_out_20
-     - Output noise, outp - outn, 10 kHz to 1 GHz, 20 V/V
-     - every corner
-     - 2.555
-     - 3.109
-     - 3.404
-     - mV rms
-     - max 4
-   * - noise_out_5
-     - Output noise, outp - outn, 10 kHz to 1 GHz, 5 V/V
-     - every corner
-     - 2.495
-     - 3.027
-     - 3.322
-     - mV rms
-     - max 4
-   * - psrr
-     - Supply rejection, input-referred, 1 MHz and 10 MHz, worse range
-     - 30 samples at tt
-     - 57.75
-     - 60.53
-     - 69.59
-     - dB
-     - min 40
-   * - cmrr_dc
-     - Common-mode rejection, input-referred, DC, worse range
-     - 30 samples at tt
-     - 74.88
-     - 85.42
-     - 104.8
-     - dB
-     - min 50
-   * - cmrr_10m
-     - Common-mode rejection, input-referred, 10 MHz, worse range
-     - 30 samples at tt
-     - 58.94
-     - 69.48
-     - 78.13
-     - dB
-     - min 30
-   * - linearity
-     - Departure from the best straight line, full-scale input, worse range
-     - every corner; vcm 0, 0.2
-     - 0.1328
-     - 0.1765
-     - 0.3285
-     - % of 400 mV
-     - max 1
-
 The noise is integrated by .noise with the inputs fed through 100 Ohm and
-the outputs loaded by 70 fF. Referred to the input, it is 0.152 mV rms at
-20 V/V and 0.597 mV rms at 5 V/V at tt, and the spot density at 1 MHz is
-11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The rejection is the differential
+the outputs loaded by 70 fF. Referred to the input, it is 0.151 mV rms at
+20 V/V and 0.587 mV rms at 5 V/V at tt in the CI run, and the spot density
+at 1 MHz is 11.3 nV/sqrt(Hz) and 43.4 nV/sqrt(Hz). The rejection is the differential
 gain over the gain from the supply or the input common mode to the
 differential output, read on mismatch samples because the nominal circuit
 is symmetric. In the supply runs the range levels follow the supply, as
@@ -206,7 +138,7 @@ way at 5 V/V, against the least-squares line.
 ================
 
 The curves are drawn by scripts/datasheet.py (``make datasheet``) from the
-waveform files that the benches of the CI run at 91dc397 wrote, on the
+waveform files that the benches of the CI run at 293beb4 wrote, on the
 extracted core.
 
 .. figure:: figures/curve_ac.png
@@ -223,8 +155,7 @@ extracted core.
 .. figure:: figures/curve_noise.png
 
    Output noise density of both ranges at tt, ss_cold and ff_hot (bench
-   noise, vcm 0.1 V). Drawn from ``signoff sim signoff/csa.toml noise``
-   at 04867fc, not from the CI run.
+   noise, vcm 0.1 V).
 
 .. figure:: figures/curve_offset.png
 
@@ -312,10 +243,10 @@ up by about 40 mV for a few nanoseconds before it moves to the new gain.
    csa_ctrl's kit cells (bench top, tt, vcm 0 V, trim codes zero).
 
 The own row switch_error measures the output error 30 ns after the range
-change on two trimmed mismatch samples at tt. It is 0.57 mV and 0.59 mV at
-the output in the CI run, against a limit of 4 mV (1% of a 400 mV output).
-The figure includes up to about 0.5 mV of the output's lag behind the input
-ramp.
+change on two trimmed mismatch samples at tt, against the output's mean
+over the last clock period before the input moves again. It is 0.011 mV and
+0.165 mV at the output in the CI run, against a limit of 4 mV (1% of a
+400 mV output).
 
 8 Layout
 ========
@@ -460,9 +391,9 @@ runs the model in Icarus with those parameters, reads the model's bandwidth
 from a sine sweep of 40 points a decade, and prints the error against the
 transistors. It fails when the model's trim shift and the transistors'
 differ in sign for either code in either range. The figures of the CI
-run at 91dc397 are given below.
+run at 293beb4 are given below.
 
-.. list-table:: Model fit and agreement, CI run at 91dc397
+.. list-table:: Model fit and agreement, CI run at 293beb4
    :header-rows: 1
 
    * - Corner
@@ -476,100 +407,101 @@ run at 91dc397 are given below.
      - Error (%)
    * - tt
      - 20
-     - 20.46
-     - 151.4
-     - 0.649
+     - 20.45
+     - 151.3
+     - 0.650
      - 0.389
-     - 165.5
-     - 163.7
-     - 1.07
+     - 164.9
+     - 163.2
+     - 1.00
    * - tt
      - 5
-     - 5.071
-     - 154.2
-     - 0.638
+     - 5.075
+     - 151.0
+     - 0.645
      - 0.407
-     - 170.9
-     - 169.1
-     - 1.05
+     - 166.0
+     - 163.9
+     - 1.26
    * - ss_cold
      - 20
-     - 20.89
+     - 20.83
+     - 126.1
+     - 0.638
+     - 0.388
+     - 139.9
+     - 138.2
+     - 1.20
+   * - ss_cold
+     - 5
+     - 5.167
      - 126.2
-     - 0.636
-     - 0.387
-     - 140.5
-     - 138.7
-     - 1.30
-   * - ss_cold
-     - 5
-     - 5.160
-     - 129.0
-     - 0.626
+     - 0.635
      - 0.402
-     - 145.5
-     - 143.5
-     - 1.34
+     - 141.0
+     - 138.9
+     - 1.49
    * - ss_hot
      - 20
-     - 19.65
-     - 118.9
-     - 0.663
-     - 0.397
-     - 127.1
-     - 126.3
-     - 0.66
+     - 19.59
+     - 118.8
+     - 0.665
+     - 0.398
+     - 126.6
+     - 125.8
+     - 0.63
    * - ss_hot
      - 5
-     - 4.909
-     - 119.6
-     - 0.652
+     - 4.912
+     - 118.5
+     - 0.664
      - 0.412
-     - 130.3
-     - 128.7
-     - 1.25
+     - 126.7
+     - 125.8
+     - 0.72
    * - ff_cold
      - 20
-     - 20.25
-     - 185.8
-     - 0.732
+     - 20.24
+     - 185.6
+     - 0.734
      - 0.384
-     - 179.9
-     - 179.1
-     - 0.42
+     - 179.3
+     - 178.6
+     - 0.39
    * - ff_cold
      - 5
-     - 5.109
-     - 186.7
-     - 0.721
+     - 5.110
+     - 184.8
+     - 0.729
      - 0.399
-     - 184.6
-     - 183.0
-     - 0.85
+     - 179.8
+     - 178.9
+     - 0.49
    * - ff_hot
      - 20
      - 18.81
-     - 172.2
-     - 0.798
+     - 171.9
+     - 0.799
      - 0.408
-     - 150.7
-     - 150.3
-     - 0.26
+     - 150.2
+     - 149.9
+     - 0.25
    * - ff_hot
      - 5
-     - 4.798
-     - 173.5
-     - 0.788
+     - 4.800
+     - 171.3
+     - 0.795
      - 0.423
-     - 154.7
-     - 153.8
-     - 0.59
+     - 150.8
+     - 150.3
+     - 0.34
 
 The model's gain equals the transistors' to four digits at every corner, and
 the offset of the nominal netlist is under 1.1 uV. The error of about 1%
 comes from the two-pole fit, not from the integration: at tt the fitted
-curve itself falls 3 dB at 163.8 MHz, and the Icarus sweep meets its own
-analytic bandwidth to within 0.07%.
+curve itself fell 3 dB at 163.8 MHz in an earlier run (revision 91dc397,
+not repeated), and the Icarus sweep met its own analytic bandwidth to
+within 0.07%.
 
 9.3 Use
 -------
@@ -627,7 +559,7 @@ OpenROAD flow on sky130hd at 50 MHz, with a 5% derate, and measure.flow
 times the routed block at each Liberty corner alone with its extracted
 parasitics. The results of the CI run are given below.
 
-.. list-table:: Routed csa_ctrl, CI run at 91dc397
+.. list-table:: Routed csa_ctrl, CI run at 293beb4
    :header-rows: 1
 
    * - Corner

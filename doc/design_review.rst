@@ -266,3 +266,69 @@ layouts (capacitance-only extraction) and the other cells as schematics.
        The recovery is left to the blanking of switching edges, which is
        not built yet
      - Benches noise, rejection and linearity in the CI run
+
+3 Review of the crossing rows and characteristics
+=================================================
+
+The crossing configuration, the characteristics rows and the narrower tails
+were read and run on a clean clone. The rows below continue the numbering
+above.
+
+.. list-table:: Review findings of the crossing rows and characteristics
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 27
+     - CI outgrew its time: ``time bash .ci/run`` on a clean clone at
+       d294818 took 33.8 minutes of wall time and 242 CPU-minutes, so a
+       2-core machine would need about two hours, past the 120 minutes in
+       which a run must end. The CPU went to the top bench (33 runs of
+       1.78 us at a 0.2 ns step), the offset sweeps (41 points in each
+       range for each of 30 samples, every point on gmin stepping), the
+       startup runs (20 us at 1 ns and 120 us at 20 ns) and the trim
+       search
+     - Serious
+     - The offset of a sample is one operating point in each range with a
+       servo in the bench that sets vid from the output, and the trim
+       search reads each code from one such point. The top bench keeps
+       its ramps, holds and range change in 0.65 us at a 1 ns step limit,
+       and the startup bench runs 12 us past each ramp at step limits of
+       5 ns and 100 ns. Every row, corner, common-mode end, sample and
+       fault stays
+     - ``time bash .ci/run`` on a clean clone at 293beb4: 4 min 58 s of
+       wall time and 29.1 CPU-minutes of user time on an 8-core machine on
+       which one offset sample of revision d294818 took 33.1 CPU-seconds,
+       so about 48 CPU-minutes of the machine that measured 55 s. Offset
+       and trim on 30 samples and top and startup at tt and the slowest
+       corners against the benches of d294818 (failure note on the CI
+       budget)
+   * - 28
+     - The results tables mixed three runs: README's table came from the
+       CI run at 91dc397, before the tails were narrowed, the datasheet's
+       from the run at 7efd327, and the characteristics from single-bench
+       runs at 9709321
+     - Minor
+     - README's results table, the datasheet's tables and curves and the
+       crossing rows in doc/crossings.rst come from one whole clean-clone
+       CI run, named by its revision
+     - README, the datasheet and doc/crossings.rst name the CI run at
+       293beb4, read against that run's tables
+   * - 29
+     - A CI budget of 120 CPU-minutes reached before the blanking and
+       power-down rows exist leaves no room for them: wake, idd_off and
+       blank_recovery add about 3.3 CPU-minutes a corner, and their faults
+       rerun the rows
+     - Serious
+     - At most 90 CPU-minutes of the reference machine before those rows
+       come, and their benches cheap by construction: idd_off read from
+       the clamped off state, wake appended to each corner's startup run,
+       and the blanking rows on csa_core without csa_ctrl's cells where
+       the window can be driven directly. Those benches are not built yet
+     - ``time bash .ci/run`` on a clean clone, scaled by one offset sample
+       as CSA-100: Architecture, section 9, says: 48 CPU-minutes at
+       293beb4

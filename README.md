@@ -26,65 +26,60 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 doc/datasheet.rst is the datasheet of CSA-100. It gives every row with its conditions, its least, typical and greatest figure and its source, the typical curves, the operation, the layout, the model and what stays open.
 
-The figures below come from the whole `signoff run signoff/csa.toml` of `.ci/run` on a clean clone at revision 91dc397 (the datasheet's characteristics table gives those of the CI run at 7efd327, which also ended SIGNOFF PASS with all 35 items of the amplifier's rows met), which ended SIGNOFF PASS with its three planted faults caught. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), and csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+Every figure below comes from one run: the whole `signoff run` of signoff/csa.toml and signoff/csa_crossings.toml in `.ci/run` on a clean clone at revision 293beb4. signoff/csa.toml ended SIGNOFF PASS, with all 35 rows met and its three planted faults caught, and signoff/csa_crossings.toml ended SIGNOFF OPEN with only the rows that signoff/pending lists. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| bw_20 | at least 100 MHz | 125.6 MHz | ss_hot, vcm 0 V | 125.6 to 180.5 MHz |
-| bw_5 | at least 100 MHz | 127.1 MHz | ss_hot, vcm 0 V | 127.1 to 186.1 MHz |
-| bw_ratio | 0.8 to 1.2 | 1.096 | ss_cold, vcm 0.2 V | 1.012 to 1.096 |
-| peak_20 | at most 1 dB | 0.24 dB | ss_cold, vcm 0.2 V | 0 to 0.24 dB |
-| peak_5 | at most 1 dB | 0.48 dB | ss_cold, vcm 0.2 V | 0 to 0.48 dB |
-| bw150_20, bw150_5 (stretch, not met) | at least 150 MHz | 127.1 MHz, 130.3 MHz | ss_hot | |
+| bw_20 | at least 100 MHz | 125.1 MHz | ss_hot, vcm 0 V | 125.1 to 179.8 MHz |
+| bw_5 | at least 100 MHz | 123.7 MHz | ss_hot, vcm 0 V | 123.7 to 181.0 MHz |
+| bw_ratio | 0.8 to 1.2 | 1.062 | ss_cold, vcm 0.2 V | 0.989 to 1.062 |
+| peak_20 | at most 1 dB | 0.23 dB | ss_cold, vcm 0.2 V | 0 to 0.23 dB |
+| peak_5 | at most 1 dB | 0.37 dB | ss_cold, vcm 0.2 V | 0 to 0.37 dB |
+| bw150_20, bw150_5 (stretch, not met) | at least 150 MHz | 126.6 MHz, 126.7 MHz | ss_hot | |
 | settle_20 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.0 to 9.3 ns |
-| settle_5 | at most 20 ns | 9.2 ns | ss_hot, vcm 0 V | 5.9 to 9.2 ns |
-| offset_sigma_20 | at most 2.5 mV | 1.00 mV | tt, 30 samples | |
-| offset_sigma_5 | at most 2.5 mV | 2.03 mV | tt, 30 samples | |
-| trim_27_20 | at most 0.5 mV | 0.20 mV | tt, 30 samples | 0.00 to 0.20 mV |
-| trim_27_5 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.00 to 0.19 mV |
-| trim_temp_20 | at most 2 mV | 0.24 mV | tt, 30 samples | 0.01 to 0.24 mV |
-| trim_temp_5 | at most 2 mV | 0.43 mV | tt, 30 samples | 0.04 to 0.43 mV |
+| settle_5 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.0 to 9.3 ns |
+| offset_sigma_20 | at most 2.5 mV | 1.01 mV | tt, 30 samples | |
+| offset_sigma_5 | at most 2.5 mV | 1.97 mV | tt, 30 samples | |
+| trim_27_20 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.00 to 0.19 mV |
+| trim_27_5 | at most 0.5 mV | 0.20 mV | tt, 30 samples | 0.00 to 0.20 mV |
+| trim_temp_20 | at most 2 mV | 0.22 mV | tt, 30 samples | 0.02 to 0.22 mV |
+| trim_temp_5 | at most 2 mV | 0.37 mV | tt, 30 samples | 0.04 to 0.37 mV |
 | idd | at most 2 mA | 1.21 mA | tt | |
 | damping_20, damping_5 | 0.55 to 0.75 | 0.732 | ff_hot | 0.619 to 0.732 |
-| cmfb_pm | at least 60 deg | 80.9 deg | ss_cold | 80.9 to 84.4 deg |
+| cmfb_pm | at least 60 deg | 80.9 deg | ss_cold | 80.9 to 84.3 deg |
 | ref_pm | at least 60 deg | 81.4 deg | ff_hot | 81.4 to 84.8 deg |
-| startup | at most 10 us | 2.26 us | ss_cold | 0.94 to 2.26 us |
-| function_tt | at most 3 % | 2.26 % | tt | |
-| function | at most 10 % | 7.86 % | ff_hot, vcm 0 V | 1.10 to 7.86 % |
-| model_bw_20 | at most 10 % | 1.30 % | ss_cold | 0.26 to 1.30 % |
-| model_bw_5 | at most 10 % | 1.34 % | ss_cold | 0.59 to 1.34 % |
-| logic_bench | at most 0 | 0 failed checks of 6172 | RTL in Icarus | |
+| startup | at most 10 us | 2.26 us | ss_cold | 0.95 to 2.26 us |
+| function_tt | at most 3 % | 2.23 % | tt | |
+| function | at most 10 % | 7.88 % | ff_hot, vcm 0 V | 1.13 to 7.88 % |
+| model_bw_20 | at most 10 % | 1.20 % | ss_cold | 0.25 to 1.20 % |
+| model_bw_5 | at most 10 % | 1.49 % | ss_cold | 0.34 to 1.49 % |
+| logic_bench | at most 0 | 0 failed checks | RTL in Icarus | |
 | logic_reset | at most 0 | 0 unknown outputs | RTL in Icarus | |
 | flow_violations | at most 0 | 0 | routed csa_ctrl | |
 | flow_slack_slow | at least 0 ns | 0.527 ns (hold) | ss Liberty, 1.60 V, 100 C | |
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
-| switch_error (own row) | at most 4 mV | 0.59 mV | tt, 2 trimmed samples | 0.57 to 0.59 mV |
+| switch_error (own row) | at most 4 mV | 0.165 mV | tt, 2 trimmed samples | 0.011 to 0.165 mV |
+| noise_out_20 (own row) | at most 4 mV rms | 3.38 mV | ss_hot | 2.54 to 3.38 mV |
+| noise_out_5 (own row) | at most 4 mV rms | 3.27 mV | ss_hot | 2.45 to 3.27 mV |
+| psrr (own row) | at least 40 dB | 57.5 dB | tt, sample 1 | 57.5 to 68.8 dB |
+| cmrr_dc (own row) | at least 50 dB | 74.3 dB | tt, sample 30 | 74.3 to 105.0 dB |
+| cmrr_10m (own row) | at least 30 dB | 58.6 dB | tt, sample 22 | 58.6 to 76.9 dB |
+| linearity (own row) | at most 1 % | 0.33 % | ss_cold, vcm 0.2 V | 0.13 to 0.33 % |
 
-That run's switch_error bench ran another mismatch sample than the trim bench (failure note on the switch bench's sample). Run again at revision cd15628 with `signoff sim signoff/csa.toml switch --corner tt --samples 2` on its trimmed samples, it gave 0.514 mV and 0.505 mV. The datasheet gives the figures of the CI run until the next one.
+switch_error is read against the output's settled value at the same input, since the fitted line that earlier runs used carried the output's lag behind the ramp (failure note on the switch error). Referred to the input, the output noise at tt is 0.151 mV rms at 20 V/V and 0.587 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.4 nV/sqrt(Hz). The poly resistors give 1.87 mV of the 3.09 mV at the output at 20 V/V, and the noise bench fails if they give none.
 
-The characteristics rows came after that run and have not yet been part of a whole `signoff run`. Each bench was run alone with `signoff sim signoff/csa.toml BENCH`, on the benches of revision 9709321 and the same mix of extracted and schematic cells. The noise and linearity benches ran at all five corners, and the rejection bench on 30 mismatch samples at tt. Their figures are listed below.
+The crossing configuration holds the ac, step, tia and top rows at tt and at the ten corners that cross the locked ones. In the same run it met bw_20, bw_ratio, peak_20, peak_5, settle_20 and settle_5, and missed bw_5 (94.0 MHz at ff_rchigh_hot, vcm 0 V), damping_20 and damping_5 (0.763 at ff_rchigh_hot) and function (13.5 % at fs_hot, vcm 0 V). doc/crossings.rst gives every row's figures.
 
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
-| noise_out_20 (own row) | at most 4 mV rms | 3.40 mV | ss_hot | 2.56 to 3.40 mV |
-| noise_out_5 (own row) | at most 4 mV rms | 3.32 mV | ss_hot | 2.49 to 3.32 mV |
-| psrr (own row) | at least 40 dB | 57.8 dB | tt sample 27, 10 MHz, 5 V/V | 57.8 to 69.6 dB |
-| cmrr_dc (own row) | at least 50 dB | 74.9 dB | tt sample 23, 20 V/V | 74.9 to 104.8 dB |
-| cmrr_10m (own row) | at least 30 dB | 58.9 dB | tt sample 22, 5 V/V | 58.9 to 78.1 dB |
-| linearity (own row) | at most 1 % | 0.33 % | ss_cold, vcm 0.2 V, 20 V/V | 0.13 to 0.33 % |
-
-Referred to the input, the output noise at tt is 0.152 mV rms at 20 V/V and 0.597 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.8 nV/sqrt(Hz). The poly resistors give 1.88 mV of the 3.11 mV at the output at 20 V/V, and the noise bench fails if they give none.
-
-The planted faults and the rows that caught them in the CI run are listed below.
+The planted faults and the rows that caught them in the same run are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| pair_well_vdd | the pair's n-well on vdd instead of ct, schematic and layout script | function_tt, 9.93 % |
-| cp_units | C_P's plate side typed as 2.8 um instead of 28 um in csa_degen's layout script | bw_ratio, 1.267 at ss_cold, vcm 0.2 V |
+| pair_well_vdd | the pair's n-well on vdd instead of ct, schematic and layout script | function_tt, 9.90 % |
+| cp_units | C_P's plate side typed as 2.8 um instead of 28 um in csa_degen's layout script | bw_ratio, 1.224 at ss_cold, vcm 0.2 V |
 | range_load | the range register loaded on every clock instead of on cycle_start | logic_bench, 1650 failed checks |
 | pair_no_tap | the pair well's tap ring and strap deleted (signoff/csa_pair.toml) | LVS of csa_pair |
 
-`make offset100` runs the offset bench with 100 samples outside CI. Its last runs, made before revision f3a989d and not repeated since, gave on the extracted core 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones. doc/crossings.rst records those runs, and the four crossings that miss a row stand on signoff/pending with their figures, beside the stretch rows.
+`make offset100` runs the offset bench with 100 samples outside CI. Its last runs, made before revision f3a989d and not repeated since, gave on the extracted core 0.95 mV at 20 V/V and 1.95 mV at 5 V/V, and on the schematic 1.01 mV and 2.22 mV. A failure note records the attempts to bring the 5 V/V figure under the 1.9 mV that makes the 30-sample row safe against a new deal of the fixed seed. `make crossings` runs each block's shortest bench at the corners that cross the locked ones, one at a time, outside CI.
 
 ## 3 Ports
 
