@@ -6,7 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-
 from measure import characteristics, waves
 from measure.runs import report
 from measure.waves import MeasureError, read_waves
