@@ -5,16 +5,17 @@ V {}
 S {}
 E {}
 T {----------------------------------------------------------------------------
-csa_bias.sch   Constant-gm bias with start-up and DAC reference
+csa_bias.sch   Two constant-gm biases, start-up and DAC reference
 ----------------------------------------------------------------------------} -600 -420 0 0 0.35 0.35 {}
 C {iopin.sym} -520 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -520 -160 0 0 {name=p2 lab=vss}
 C {opin.sym} -520 -120 0 0 {name=p3 lab=ibp}
 C {opin.sym} -520 -80 0 0 {name=p4 lab=ibd}
 C {opin.sym} -520 -40 0 0 {name=p5 lab=ibt}
-C {opin.sym} -520 0 0 0 {name=p6 lab=ibs}
-C {opin.sym} -520 40 0 0 {name=p7 lab=ibc}
-C {opin.sym} -520 80 0 0 {name=p8 lab=idac}
+C {opin.sym} -520 0 0 0 {name=p6 lab=ibl}
+C {opin.sym} -520 40 0 0 {name=p7 lab=ibs}
+C {opin.sym} -520 80 0 0 {name=p8 lab=ibc}
+C {opin.sym} -520 120 0 0 {name=p9 lab=idac}
 T {========================================
 Beta multiplier, K = 4
 ========================================} -60 -380 0 0 0.3 0.3 {}
@@ -241,3 +242,125 @@ C {lab_pin.sym} 2880 150 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {capa.sym} 3040 120 0 0 {name=Cw_sum m=1 value=5f}
 C {lab_pin.sym} 3040 90 0 1 {name=l147 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 3040 150 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {========================================
+Tracking reference, transimpedance loads
+========================================} -60 1400 0 0 0.3 0.3 {}
+T {nfet_01v8_lvt constant-g_m core; ibl feeds csa_tia's PMOS loads, so g_m,A*R_L is set by ratios} -60 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1840 0 0 {name=Mtgm L=0.18 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 1810 0 1 {name=l149 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 540 1840 0 0 {name=l150 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 580 1870 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 1840 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {g_m device: M_A's length,
+near its current density} 670 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=Mtdeg L=0.18 W=80 nf=8 mult=1 ad=11.6 pd=82.32 as=14.5 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l153 sig_type=std_logic lab=tdrain}
+C {lab_pin.sym} -20 2000 0 0 {name=l154 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 20 2030 0 1 {name=l155 sig_type=std_logic lab=tdeg}
+C {lab_pin.sym} 20 2000 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {four times Mtgm} 110 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2160 0 0 {name=Rtgm W=2 L=31 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2130 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 2190 0 1 {name=l158 sig_type=std_logic lab=tdeg}
+C {lab_pin.sym} -20 2160 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {sets g_m of Mtgm; width of R_L
+so that the two track} 110 2140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1840 0 0 {name=Mtdegc L=0.15 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1810 0 1 {name=l160 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} -20 1840 0 0 {name=l161 sig_type=std_logic lab=tcasc}
+C {lab_pin.sym} 20 1870 0 1 {name=l162 sig_type=std_logic lab=tdrain}
+C {lab_pin.sym} 20 1840 0 1 {name=l163 sig_type=std_logic lab=vss}
+T {cascode, holds V_DS of Mtdeg near
+Mtgm's; DIBL at 0.18 um would
+otherwise set the current} 110 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 2000 0 0 {name=Mtrep L=0.18 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 1970 0 1 {name=l164 sig_type=std_logic lab=trep}
+C {lab_pin.sym} 1100 2000 0 0 {name=l165 sig_type=std_logic lab=trep}
+C {lab_pin.sym} 1140 2030 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 2000 0 1 {name=l167 sig_type=std_logic lab=vss}
+T {replica of V_GS of Mtgm} 1230 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 1840 0 0 {name=Mtrepc L=0.15 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 1810 0 1 {name=l168 sig_type=std_logic lab=tcasc}
+C {lab_pin.sym} 1100 1840 0 0 {name=l169 sig_type=std_logic lab=tcasc}
+C {lab_pin.sym} 1140 1870 0 1 {name=l170 sig_type=std_logic lab=trep}
+C {lab_pin.sym} 1140 1840 0 1 {name=l171 sig_type=std_logic lab=vss}
+T {replica of the cascode's V_GS,
+puts tdrain at V_GS of Mtgm} 1230 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1680 0 0 {name=Mtp1 L=4 W=60 nf=6 mult=1 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 1650 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1680 0 0 {name=l173 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 580 1710 0 1 {name=l174 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 580 1680 0 1 {name=l175 sig_type=std_logic lab=vdd}
+T {mirror, long so that vdd barely
+moves the current} 670 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 0 {name=Mtp2 L=4 W=60 nf=6 mult=1 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1680 0 0 {name=l177 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 20 1710 0 1 {name=l178 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 20 1680 0 1 {name=l179 sig_type=std_logic lab=vdd}
+T {mirror diode; lvt for headroom: a
+pfet_01v8 diode takes 1.1 V at ss
+and -40 C, so at 1.62 V the
+cascode would leave saturation} 110 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1680 0 0 {name=Mtp3 L=4 W=60 nf=6 mult=1 ad=8.7 pd=61.74 as=11.6 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 1650 0 1 {name=l180 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 1680 0 0 {name=l181 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 1140 1710 0 1 {name=l182 sig_type=std_logic lab=tcasc}
+C {lab_pin.sym} 1140 1680 0 1 {name=l183 sig_type=std_logic lab=vdd}
+T {feeds the cascode replica} 1230 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1680 0 0 {name=Mtp4 L=4 W=70 nf=7 mult=1 ad=11.6 pd=82.32 as=11.6 ps=82.32 nrd=0.00414286 nrs=0.00414286 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1650 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 1680 0 0 {name=l185 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 1700 1710 0 1 {name=l186 sig_type=std_logic lab=tmirror}
+C {lab_pin.sym} 1700 1680 0 1 {name=l187 sig_type=std_logic lab=vdd}
+T {output copy, 7/6 of the core} 1790 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1840 0 0 {name=Mtmirc L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1810 0 1 {name=l188 sig_type=std_logic lab=tmirror}
+C {lab_pin.sym} 1660 1840 0 0 {name=l189 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} 1700 1870 0 1 {name=l190 sig_type=std_logic lab=tmid}
+C {lab_pin.sym} 1700 1840 0 1 {name=l191 sig_type=std_logic lab=vss}
+T {cascode} 1790 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=Mtmir L=2 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1970 0 1 {name=l192 sig_type=std_logic lab=tmid}
+C {lab_pin.sym} 1660 2000 0 0 {name=l193 sig_type=std_logic lab=tmirror}
+C {lab_pin.sym} 1700 2030 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 2000 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {reference of the ibl mirror,
+as Mref} 1790 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1840 0 0 {name=Mcas_ibl L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1810 0 1 {name=l196 sig_type=std_logic lab=ibl}
+C {lab_pin.sym} 2220 1840 0 0 {name=l197 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} 2260 1870 0 1 {name=l198 sig_type=std_logic lab=nsrc_ibl}
+C {lab_pin.sym} 2260 1840 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {cascode} 2350 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 2000 0 0 {name=Mout_ibl L=2 W=12 nf=2 mult=1 ad=1.74 pd=12.58 as=3.48 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1970 0 1 {name=l200 sig_type=std_logic lab=nsrc_ibl}
+C {lab_pin.sym} 2220 2000 0 0 {name=l201 sig_type=std_logic lab=tmirror}
+C {lab_pin.sym} 2260 2030 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 2000 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {1:1 copy, 11.4 uA at tt} 2350 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1680 0 0 {name=Mtpull L=4 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1650 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 1680 0 0 {name=l205 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} 2820 1710 0 1 {name=l206 sig_type=std_logic lab=tstart}
+C {lab_pin.sym} 2820 1680 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {weak pull-up, off once ncasc is up} 2910 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1840 0 0 {name=Mtsense L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 1810 0 1 {name=l208 sig_type=std_logic lab=tstart}
+C {lab_pin.sym} 2780 1840 0 0 {name=l209 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 2820 1870 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 1840 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {pulls tstart low when running} 2910 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2000 0 0 {name=Mtkick L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1970 0 1 {name=l212 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 2780 2000 0 0 {name=l213 sig_type=std_logic lab=tstart}
+C {lab_pin.sym} 2820 2030 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 2000 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {pulls the PMOS gates on while
+tstart is high} 2910 1980 0 0 0.25 0.25 {}
+C {capa.sym} 3200 120 0 0 {name=Cw_tgate m=1 value=5f}
+C {lab_pin.sym} 3200 90 0 1 {name=l216 sig_type=std_logic lab=tgate}
+C {lab_pin.sym} 3200 150 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {capa.sym} 3360 120 0 0 {name=Cw_tpgate m=1 value=5f}
+C {lab_pin.sym} 3360 90 0 1 {name=l218 sig_type=std_logic lab=tpgate}
+C {lab_pin.sym} 3360 150 0 1 {name=l219 sig_type=std_logic lab=vss}
