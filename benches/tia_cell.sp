@@ -25,6 +25,10 @@ cxn    xn  0   190f
 iibt   ibt 0   10u
 ribt   ibt 0   10meg
 
+* ibl from the tracking reference
+iibl   ibl 0   12u
+ribl   ibl 0   10meg
+
 * common-mode control: a DC servo puts vcmc where csa_cmfb settles it, with
 * the followers' output at 0.45 V, and the filter holds it over the AC sweep
 bcmc   vcms 0  v = 0.8 + 20 * (0.45 - (v(outp) + v(outn)) / 2)
@@ -45,7 +49,7 @@ con    outn 0  70f
 vmp    xp  xpc 0
 vmn    xn  xnc 0
 
-xdut   vdd 0 xpc xnc tp tn ibt vcmc  csa_tia
+xdut   vdd 0 xpc xnc tp tn ibt ibl vcmc  csa_tia
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # C_X plate side (um)
-set plate 11.25
+set plate 8
 
 set cell csa_tia
 file delete -force $cell.mag
@@ -177,9 +177,9 @@ proc snake_pair {prefix strips length left bottom top} {
 # above. Nets run on m2 straps along the rows and m3 spines across them.
 
 set ring    0.6
-set width   85.0
+set width   97.15
 set height  127.1
-set xc      25.0
+set xc      29.45
 set gap     0.6
 
 set y_mq    56.0
@@ -281,7 +281,7 @@ dummy_tie MQD0 $y_mq_vss
 dummy_tie MQD1 $y_mq_vss
 
 # RQ sits to the right of this row, so sqp and sqn run straight into it.
-set rq_left 61.0
+set rq_left 73.15
 set rq_w    2.0
 set rq_n    8
 set rq_right [expr {$rq_left + 1.48 + $rq_n * 2.48 - 0.48}]
@@ -401,14 +401,15 @@ via2 $x_ssn [expr {$y_ms2 + 3.0}]
 # ============================================================================
 # Input pair M_A
 # ============================================================================
-# One diffusion of 34 fingers, with a dummy at each end and sixteen units of
-# two fingers around their own drain in the order ABBA four times. Neighbouring
+# One diffusion of 66 fingers, with a dummy at each end and 32 units of two
+# fingers around their own drain in the order ABBA eight times. Neighbouring
 # units share only a vss source stripe. xp has the inner gate bar below and
 # the outer one above, xn the reverse, so that both see the same load.
 
-mos MA sky130_fd_pr__nfet_01v8_lvt 10 0.15 34 $xc $y_ma $fet_li
+set ma_nf 66
+mos MA sky130_fd_pr__nfet_01v8_lvt 10 0.18 $ma_nf $xc $y_ma $fet_li
 set ma_units {}
-for {set u 0} {$u < 16} {incr u} {
+for {set u 0} {$u < 32} {incr u} {
     lappend ma_units [string index ABBA [expr {$u % 4}]]
 }
 
@@ -428,11 +429,11 @@ via1 [expr {$ring / 2.0}] $y_ma_vss1
 strap [left MA] [right MA] $y_ma_cp
 strap [left MA] [right MA] $y_ma_cn
 
-foreach k {0 34} { stripe_via MA $k $y_ma_vss0; stripe_via MA $k $y_ma_vss1 }
+foreach k [list 0 $ma_nf] { stripe_via MA $k $y_ma_vss0; stripe_via MA $k $y_ma_vss1 }
 stripe_to_gate MA 0 0 bottom
-stripe_to_gate MA 34 33 top
+stripe_to_gate MA $ma_nf [expr {$ma_nf - 1}] top
 
-for {set u 0} {$u < 16} {incr u} {
+for {set u 0} {$u < 32} {incr u} {
     set side [lindex $ma_units $u]
     set drain [expr {2 * $u + 2}]
     stripe_via MA [expr {$drain - 1}] $y_ma_vss0
@@ -449,11 +450,11 @@ for {set u 0} {$u < 16} {incr u} {
     via1 $x_up $y_up
     via1 $x_dn $y_dn
 }
-stripe_via MA 33 $y_ma_vss0
-stripe_via MA 33 $y_ma_vss1
+stripe_via MA [expr {$ma_nf - 1}] $y_ma_vss0
+stripe_via MA [expr {$ma_nf - 1}] $y_ma_vss1
 
-strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 31] + 0.2}] $y_top_xp
-strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 31] + 0.2}] $y_top_xn
+strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 63] + 0.2}] $y_top_xp
+strap [expr {[finger MA 1] - 0.2}] [expr {[finger MA 63] + 0.2}] $y_top_xn
 
 # xp and xn spines: M_A's gate bars down to both sink rows and to MQ
 spine $x_xp $y_mq_xp $y_top_xp
@@ -472,7 +473,7 @@ via2 $x_xn [expr {$y_ms2 + 1.5}]
 # snake at the bottom. xp and xn are on the inner strips, next to M_A's lower
 # gate bars, and tp and tn on the outer ones.
 
-set rf_left   35.0
+set rf_left   47.15
 set rf_bottom [expr {[bottom MA] - 2.0}]
 set rf_top    [expr {$rf_bottom + 41.02}]
 snake_pair RF 4 38.34 $rf_left $rf_bottom $rf_top
@@ -504,7 +505,7 @@ select cell CX
 move to ${cx_left}um ${cx_bottom}um
 
 set x_cx_xp [expr {$cx_left + $plate - 1.0}]
-set x_cx_xn [expr {$cx_left + 7.0}]
+set x_cx_xn [expr {$x_cx_xp - 3.25}]
 rect m4 [expr {$x_cx_xp - 0.25}] [expr {$y_bot_xp - 0.25}] [expr {$x_cx_xp + 0.25}] [expr {$cx_bottom + 1.0}]
 via3 $x_cx_xp $y_bot_xp
 via2 $x_cx_xp $y_bot_xp
@@ -515,8 +516,10 @@ via2 $x_cx_xn $y_bot_xn
 # Cascodes and their bias
 # ============================================================================
 
-mos MCP sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc - 2.6}] $y_casc $fet_li
-mos MCN sky130_fd_pr__nfet_01v8_lvt 10 0.15 8 [expr {$xc + 2.6}] $y_casc $fet_li
+set casc_nf 16
+set casc_offset [expr {[span $casc_nf 0.59] / 2.0 + 0.535}]
+mos MCP sky130_fd_pr__nfet_01v8_lvt 10 0.3 $casc_nf [expr {$xc - $casc_offset}] $y_casc $fet_li
+mos MCN sky130_fd_pr__nfet_01v8_lvt 10 0.3 $casc_nf [expr {$xc + $casc_offset}] $y_casc $fet_li
 
 set y_c_cp [expr {$y_casc - 3.0}]
 set y_c_cn [expr {$y_casc - 1.5}]
@@ -524,7 +527,7 @@ set y_c_tp [expr {$y_casc + 1.5}]
 set y_c_tn [expr {$y_casc + 3.0}]
 strap [left MCP] [right MCN] $y_c_cp
 strap [left MCP] [right MCN] $y_c_cn
-for {set k 0} {$k <= 8} {incr k} {
+for {set k 0} {$k <= $casc_nf} {incr k} {
     stripe_via MCP $k [expr {$k % 2 ? $y_c_tp : $y_c_cp}]
     stripe_via MCN $k [expr {$k % 2 ? $y_c_tn : $y_c_cn}]
 }
@@ -537,15 +540,17 @@ strap [left MCP] [expr {$width + 0.125}] $y_c_tn
 
 # MBC1 and MBC2 stack the cascode bias. Both are bottom-aligned with the
 # cascodes, so that MBC1's gate contact sits on vcas's lower bar.
-set y_bias_n [expr {[bottom MCP] + 2.5}]
-mos MBC1 sky130_fd_pr__nfet_01v8_lvt 5 0.15 1 14.675 $y_bias_n
-set y_bias_n2 [expr {[bottom MCP] + 5.0}]
-mos MBC2 sky130_fd_pr__nfet_01v8_lvt 10 0.15 1 13.0 $y_bias_n2
-
-# vcas: both gate rows of the cascodes, joined at the left, and MBC1's drain
 set x_vcas [expr {[left MCP] - 0.6}]
-gate_bar MCP top [expr {$x_vcas - 0.1}] [expr {[finger MCN 7] + 0.145}]
-gate_bar MCP bottom [expr {[finger MBC1 0] - 0.145}] [expr {[finger MCN 6] + 0.145}]
+set y_bias_n [expr {[bottom MCP] + 2.5}]
+mos MBC1 sky130_fd_pr__nfet_01v8_lvt 5 0.15 1 [expr {$x_vcas - 1.22}] $y_bias_n
+set y_bias_n2 [expr {[bottom MCP] + 5.0}]
+mos MBC2 sky130_fd_pr__nfet_01v8_lvt 10 0.15 1 [expr {$x_vcas - 2.895}] $y_bias_n2
+
+# vcas: both gate rows of the cascodes, joined at the left, and MBC1's drain.
+# At L = 0.3 um every finger has a gate contact on both sides.
+set casc_last [expr {$casc_nf - 1}]
+gate_bar MCP top [expr {$x_vcas - 0.1}] [expr {[finger MCN $casc_last] + 0.145}]
+gate_bar MCP bottom [expr {[finger MBC1 0] - 0.145}] [expr {[finger MCN $casc_last] + 0.145}]
 rect m1 [expr {$x_vcas - 0.1}] [expr {[gate_y MCP bottom] - 0.115}] [expr {$x_vcas + 0.1}] \
     [expr {[gate_y MCP top] + 0.115}]
 stripe_to_gate MBC1 1 0 bottom
@@ -572,15 +577,19 @@ foreach name {MBC1 MBC2} {
 # PMOS loads and their bias
 # ============================================================================
 # MLP and MLN share one diffusion, with sources on vdd and drains in the
-# order ABBAABBA. The three bias pfets sit to the left, top-aligned, so that every
-# gate contact on ibt lies on one bar. The well reaches vdd only through its
-# own tap row and one m2 strap.
+# order ABBAABBA. The four bias pfets sit to the left, top-aligned, so that
+# their gate contacts and the loads' lie on one row. That row is cut between
+# MBC0 and MBIAS: MBIASN, MBN0 and MBC0 on ibt, MBIAS and the loads on ibl.
+# MBC0 stands over MBC1, so that vcas drops straight down. The well reaches
+# vdd only through its own tap row and one m2 strap.
 
 mos ML sky130_fd_pr__pfet_01v8 10 0.5 16 $xc $y_load $fet_li
 set y_bias_p [expr {[top ML] - 2.0}]
-mos MBN0 sky130_fd_pr__pfet_01v8 4 0.5 1 12.5 $y_bias_p
-mos MBC0 sky130_fd_pr__pfet_01v8 4 0.5 1 14.5 $y_bias_p
-mos MBIAS sky130_fd_pr__pfet_01v8 4 0.5 1 16.5 $y_bias_p
+set x_mbc0 [expr {[stripe MBC1 1] - 0.395}]
+mos MBIASN sky130_fd_pr__pfet_01v8 4 0.5 1 [expr {$x_mbc0 - 4.0}] $y_bias_p
+mos MBN0 sky130_fd_pr__pfet_01v8 4 0.5 1 [expr {$x_mbc0 - 2.0}] $y_bias_p
+mos MBC0 sky130_fd_pr__pfet_01v8 4 0.5 1 $x_mbc0 $y_bias_p
+mos MBIAS sky130_fd_pr__pfet_01v8 4 0.5 1 [expr {$x_mbc0 + 2.0}] $y_bias_p
 
 set y_l_vdd [expr {[top ML] - 1.0}]
 set y_l_tp  [expr {$y_load - 1.0}]
@@ -593,17 +602,26 @@ foreach d {0 1 2 3 4 5 6 7} side {A B B A A B B A} {
     stripe_via ML [expr {2 * $d + 1}] [expr {$side eq "A" ? $y_l_tp : $y_l_tn}]
 }
 for {set k 0} {$k <= 16} {incr k 2} { stripe_via ML $k $y_l_vdd }
-foreach name {MBN0 MBC0 MBIAS} { stripe_via $name 0 $y_l_vdd }
+foreach name {MBIASN MBN0 MBC0 MBIAS} { stripe_via $name 0 $y_l_vdd }
 
 spine $x_tp $y_c_tp $y_l_tp
 spine $x_tn $y_c_tn $y_l_tn
 
-# ibt along the top gate contacts, MBIAS's drain into it, out to the left
+# ibt: MBIASN's drain into its gate, out to the left. The landing sits on
+# MBN0's gate, because m1 of MBIASN's diode runs beside its own.
 set y_ibt [gate_y ML top]
-gate_bar ML top [expr {[finger MBN0 0] - 0.23}] [expr {[finger ML 15] + 0.23}]
-stripe_to_gate MBIAS 1 0 top
+gate_bar MBIASN top [expr {[finger MBIASN 0] - 0.23}] [expr {[finger MBC0 0] + 0.23}]
+stripe_to_gate MBIASN 1 0 top
 via1 [finger MBN0 0] $y_ibt
 strap -0.125 [finger MBN0 0] $y_ibt
+
+# ibl: MBIAS's drain into the loads' gates, out to the left above ibt
+set y_ibl [expr {$y_ibt + 0.6}]
+gate_bar ML top [expr {[finger MBIAS 0] - 0.23}] [expr {[finger ML 15] + 0.23}]
+stripe_to_gate MBIAS 1 0 top
+rect m1 [expr {[finger MBIAS 0] - 0.115}] $y_ibt [expr {[finger MBIAS 0] + 0.115}] $y_ibl
+via1 [finger MBIAS 0] $y_ibl
+strap -0.125 [finger MBIAS 0] $y_ibl
 
 # nb from MBN0 to its spine, vcas from MBC0 down to MBC1
 stripe_via MBN0 1 $y_l_bias
@@ -616,10 +634,11 @@ stripe_via MBC0 1 $y_l_bias
 stripe_via MBC1 1 $y_mbc1
 spine [stripe MBC0 1] $y_mbc1 $y_l_bias
 
-# n-well, tap row and its strap to vdd
-set well_left  [expr {[left MBN0] - 1.0}]
+# n-well, tap row and its strap to vdd. The tap row stands clear of ibl's
+# landing above the gate row.
+set well_left  [expr {[left MBIASN] - 1.0}]
 set well_right [expr {[right ML] + 1.5}]
-set y_tap      [expr {[top ML] + 1.3}]
+set y_tap      [expr {[top ML] + 1.9}]
 rect nwell $well_left [expr {[bottom ML] - 0.7}] $well_right [expr {$y_tap + 1.0}]
 tap_row nsd nsc [expr {$well_left + 0.5}] [expr {$y_tap - 0.3}] [expr {$well_right - 0.5}] [expr {$y_tap + 0.3}]
 set x_well_strap [expr {[right ML] - 0.5}]
@@ -630,12 +649,14 @@ rect m2 [expr {$x_well_strap - 0.16}] $y_l_vdd [expr {$x_well_strap + 0.16}] $y_
 # Load resistors
 # ============================================================================
 # RLP and RLN are two-strip snakes between two dummies, with their ends at
-# the bottom, tp and tn outside and the centre tap tcm inside.
+# the bottom, tp and tn outside and the centre tap tcm inside. Strips of
+# 16.66 um extract as 33 um for each snake.
 
-set rl_left   62.0
+set rl_left   [expr {$rq_left + 1.0}]
+set rl_strip  16.66
 set rl_bottom [expr {$rq_top + 1.5}]
-set rl_top    [expr {$rl_bottom + 29.34}]
-snake_pair RL 2 26.66 $rl_left $rl_bottom $rl_top
+set rl_top    [expr {$rl_bottom + $rl_strip + 2.68}]
+snake_pair RL 2 $rl_strip $rl_left $rl_bottom $rl_top
 set x_rl_tp  [expr {$rl_left + 2.48 + 1.0}]
 set x_rl_tn  [expr {$rl_left + 2.48 + 4.96 + 3.48}]
 set y_rl_t   [expr {$rl_bottom + 1.1}]
@@ -677,6 +698,12 @@ tap_row psd psc [expr {$x_tap_c - 0.3}] [bottom MCN] [expr {$x_tap_c + 0.3}] [ex
 via1 $x_tap_c [expr {[bottom MCN] + 0.4}]
 spine $x_tap_c $y_ma_vss1 [expr {[bottom MCN] + 0.4}]
 
+# A second column left of MBC2 covers the cascode bias and MCP, on MBC2's
+# source strap
+set x_tap_l [expr {[left MBC2] - 1.1}]
+tap_row psd psc [expr {$x_tap_l - 0.3}] [bottom MCP] [expr {$x_tap_l + 0.3}] [expr {[top MCP] - 0.6}]
+via1 $x_tap_l $y_c_vss
+
 # ============================================================================
 # Ports
 # ============================================================================
@@ -701,6 +728,7 @@ edge_pin xn   $y_bot_xn left
 edge_pin xp   $y_bot_xp left
 edge_pin vdd  $y_l_vdd  left
 edge_pin ibt  $y_ibt    left
+edge_pin ibl  $y_ibl    left
 edge_pin tp   $y_c_tp   right
 edge_pin tn   $y_c_tn   right
 

@@ -14,43 +14,44 @@ C {ipin.sym} -400 -510 0 0 {name=p4 lab=xn}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=tp}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=tn}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=ibt}
-C {ipin.sym} -400 -390 0 0 {name=p8 lab=vcmc}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MAP L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=ibl}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=vcmc}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MAP L=0.18 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {M_A: gm 3 mS, V_GS low for the pair} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MAN L=0.15 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.6 ps=185.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M_A: wide for a low V_GS, so xp sits low at vcm 0 V hot; L 0.18 cuts DIBL} 60 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MAN L=0.18 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {M_A: gm 3 mS, V_GS low for the pair} 460 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MCP L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M_A: wide for a low V_GS, so xp sits low at vcm 0 V hot; L 0.18 cuts DIBL} 460 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MCP L=0.3 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -20 250 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 280 0 1 {name=l11 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 20 250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {cascode, removes Miller load on xp} 60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=MCN L=0.15 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode, removes Miller load on xp; L 0.3 holds r_out at ff} 60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=MCN L=0.3 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l13 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 380 250 0 0 {name=l14 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 420 280 0 1 {name=l15 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 420 250 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {cascode, removes Miller load on xp} 460 210 0 0 0.2 0.2 {}
+T {cascode, removes Miller load on xp; L 0.3 holds r_out at ff} 460 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MLP L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=ibl}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {170 uA load source} 860 -40 0 0 0.2 0.2 {}
+T {210 uA load source at tt, from ibl} 860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MLN L=0.5 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l21 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=ibl}
 C {lab_pin.sym} 1220 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {170 uA load source} 1260 -40 0 0 0.2 0.2 {}
+T {210 uA load source at tt, from ibl} 1260 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=RFP W=2 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 220 0 1 {name=l25 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 800 280 0 1 {name=l26 sig_type=std_logic lab=xp}
@@ -61,20 +62,20 @@ C {lab_pin.sym} 1200 220 0 1 {name=l28 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1200 280 0 1 {name=l29 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1180 250 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {R_F 24.6 kOhm, 2 um wide to match} 1230 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RLP W=2 L=53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=RLP W=2 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 470 0 1 {name=l31 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 800 530 0 1 {name=l32 sig_type=std_logic lab=tcm}
 C {lab_pin.sym} 780 500 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {R_L half 8.8 kOhm sets a, so K near 0.66} 830 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RLN W=2 L=53 model=res_high_po spiceprefix=X mult=1}
+T {R_L half 5.6 kOhm sets a with the tracking load current} 830 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=RLN W=2 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 470 0 1 {name=l34 sig_type=std_logic lab=tcm}
 C {lab_pin.sym} 1200 530 0 1 {name=l35 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1180 500 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {R_L half 8.8 kOhm sets a, so K near 0.66} 1230 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CX W=11.25 L=11.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {R_L half 5.6 kOhm sets a with the tracking load current} 1230 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CX W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 1 {name=l37 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1600 530 0 1 {name=l38 sig_type=std_logic lab=xn}
-T {C_X 0.27 pF differential, K 0.62 to 0.73} 1630 460 0 0 0.2 0.2 {}
+T {C_X 0.13 pF, the MIM share left beside the C_gs of M_A} 1630 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSP L=2 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l39 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 500 0 0 {name=l40 sig_type=std_logic lab=nb}
@@ -100,11 +101,11 @@ C {lab_pin.sym} 420 780 0 1 {name=l53 sig_type=std_logic lab=sqn}
 C {lab_pin.sym} 420 750 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {I_RF share near 60 uA, steered by csa_cmfb; wide for a low V_DS,sat at ff_hot} 460 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBIAS L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l55 sig_type=std_logic lab=ibt}
-C {lab_pin.sym} -20 1000 0 0 {name=l56 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 20 1030 0 1 {name=l55 sig_type=std_logic lab=ibl}
+C {lab_pin.sym} -20 1000 0 0 {name=l56 sig_type=std_logic lab=ibl}
 C {lab_pin.sym} 20 970 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {10 uA reference} 60 960 0 0 0.2 0.2 {}
+T {diode on ibl, load current from the tracking reference} 60 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MBN0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 1 {name=l59 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 380 1000 0 0 {name=l60 sig_type=std_logic lab=ibt}
@@ -135,6 +136,12 @@ C {lab_pin.sym} 1180 1250 0 0 {name=l76 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1220 1280 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1250 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {density of MAP, so V_DS(M_A) = V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MBIASN L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l79 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} -20 1250 0 0 {name=l80 sig_type=std_logic lab=ibt}
+C {lab_pin.sym} 20 1220 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1250 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {diode of the sink and cascode mirrors} 60 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 500 0 0 {name=RSP W=28.3 L=41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 470 0 1 {name=l83 sig_type=std_logic lab=ssp}
 C {lab_pin.sym} 2400 530 0 1 {name=l84 sig_type=std_logic lab=vss}
