@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
-* bias.sp   Loop gain of the bias cell's V/R reference loop
+* bias.sp   Loop gains of the bias cell's two loops
 * ----------------------------------------------------------------------------
 * measure.bias writes csa_core_open, the core with the loop probe xloop at
-* the gate of Mfollow in csa_bias, and includes this file after it. Every
+* the gate of Mfollow in csa_bias (V/R reference) or of Mtdeg (tracking
+* reference), and includes this file after it, once for each loop. Every
 * bias output feeds its own block, as in csa_core. vdd and vcm come from the
 * corner's header.
 

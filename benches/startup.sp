@@ -78,7 +78,7 @@ foreach run 1 2
     reset
   end
   save vdd vsense#branch
-  foreach out ibp ibd ibt ibs ibc
+  foreach out ibp ibd ibt ibl ibs ibc
     save @m.xdut.xcore.xbias.xmcas_{$out}.msky130_fd_pr__nfet_01v8[id]
   end
   save @m.xdut.xcore.xbias.xmdac.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -92,11 +92,11 @@ foreach run 1 2
   end
   let vsup  = v(vdd)
   let ibias = i(vsense)
-  foreach out ibp ibd ibt ibs ibc
+  foreach out ibp ibd ibt ibl ibs ibc
     let {$out} = @m.xdut.xcore.xbias.xmcas_{$out}.msky130_fd_pr__nfet_01v8[id]
   end
   let idac = @m.xdut.xcore.xbias.xmdac.msky130_fd_pr__pfet_01v8_lvt[id]
-  wrdata startup_{$ramp}.txt vsup ibias ibp ibd ibt ibs ibc idac
+  wrdata startup_{$ramp}.txt vsup ibias ibp ibd ibt ibl ibs ibc idac
 end
 .endc
 

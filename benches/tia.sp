@@ -34,11 +34,11 @@ xpair  vdd 0 inp inn sp sn xpd xnd ibp ct                              csa_pair
 vmp    xpd xp 0
 vmn    xnd xn 0
 xdegen vdd 0 sp sn rng5_b ibd ct                                       csa_degen
-xtia   vdd 0 xp xn tp tn ibt vcmc_t                                    csa_tia
+xtia   vdd 0 xp xn tp tn ibt ibl vcmc_t                                csa_tia
 xsf    vdd 0 tp tn outp outn ibs                                       csa_sf
 xcmfb  vdd 0 outp outn vcmc ibc                                        csa_cmfb
 xloop  vcmc vcmc_t                                                     loop_probe
-xbias  vdd 0 ibp ibd ibt ibs ibc idac                                  csa_bias
+xbias  vdd 0 ibp ibd ibt ibl ibs ibc idac                              csa_bias
 xdac   vdd 0 xp xn trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 rng5 rng5_b idac  csa_dac
 
 * wire loads as in csa_core

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
-# bias.py   Phase margin of the bias cell's V/R reference loop
+# bias.py   Reference and tracking loops of the bias cell
 # ----------------------------------------------------------------------------
 
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from measure import waves
 from measure.runs import batch, environment_file, report
@@ -20,6 +23,8 @@ LOG = "bias_run.log"
 
 CELL = "csa_bias"
 DEVICE = "XMfollow"
+TRACK_DEVICE = "XMtdeg"
+TRACK_FOLDER = "track"
 GATE = 1
 DRIVEN = "drive_loop"
 SUPPLY = re.compile(r"^v\(vdd\) = (\S+)$")
@@ -28,8 +33,9 @@ SUPPLY = re.compile(r"^v\(vdd\) = (\S+)$")
 # ============================================================================
 # Opened netlists
 # ============================================================================
-# The loop is broken at the gate of Mfollow, the follower that copies V_GS of
-# Mvgs onto Rvgs. Its gate is the driven side, the net drive the driving one.
+# The reference loop is broken at the gate of Mfollow, the follower that
+# copies V_GS of Mvgs onto Rvgs, and the tracking core's loop at the gate of
+# its degenerated device Mtdeg. The gate is the driven side.
 
 def logical_lines(text):
     """Netlist lines with continuations joined."""
@@ -69,8 +75,8 @@ def subckt(text, name):
     return found[0]
 
 
-def open_bias(text):
-    """csa_bias as csa_bias_open, with the probe between drive and Mfollow's gate."""
+def open_bias(text, device=DEVICE):
+    """csa_bias as csa_bias_open, with the probe between the net and device's gate."""
     lines = subckt(text, CELL)
     opened = []
     hits = 0
@@ -79,20 +85,20 @@ def open_bias(text):
         if words and words[0].lower() == ".subckt":
             words[1] = f"{CELL}_open"
             line = " ".join(words)
-        elif words and words[0].lower() == DEVICE.lower():
+        elif words and words[0].lower() == device.lower():
             hits += 1
             if len(words) < 5:
-                raise MeasureError(f"{DEVICE} has fewer than four nodes")
+                raise MeasureError(f"{device} has fewer than four nodes")
             driving = words[1 + GATE]
             if driving.lower() == DRIVEN:
-                raise MeasureError(f"{DEVICE} is already opened")
+                raise MeasureError(f"{device} is already opened")
             words[1 + GATE] = DRIVEN
             line = " ".join(words) + f"\nxloop {driving} {DRIVEN} loop_probe"
         elif words and words[0].lower() == ".ends":
             line = f".ends {CELL}_open"
         opened.append(line)
     if hits != 1:
-        raise MeasureError(f"{DEVICE} found {hits} times in {CELL}, expected once")
+        raise MeasureError(f"{device} found {hits} times in {CELL}, expected once")
     return "\n".join(opened) + "\n"
 
 
@@ -133,17 +139,42 @@ def check_supply(text, expected):
         raise MeasureError(f"the run's supply is {values[0]:.4g} V, the corner's {expected} V")
 
 
-def ref_margin(folder):
+def probed_gain(folder):
     vectors = ["probe_voltage", "probe_current"]
     voltage_run = read_waves(folder / "loop_v.txt", "frequency", complex=vectors)
     current_run = read_waves(folder / "loop_i.txt", "frequency", complex=vectors)
     gain = waves.loop_gain(voltage_run["frequency"], voltage_run["probe_voltage"],
                            current_run["frequency"], current_run["probe_current"])
+    return voltage_run, gain
+
+
+def ref_margin(folder):
+    voltage_run, gain = probed_gain(folder)
     return {
         "ref_pm": waves.phase_margin(voltage_run["frequency"], gain),
         "ref_ugf": waves.unity_gain_frequency(voltage_run["frequency"], gain) / 1e6,
         "ref_dc_gain_db": 20 * math.log10(abs(gain[0])),
     }
+
+
+def track_gain(folder):
+    """Largest loop gain of the tracking core, a positive loop that must stay below 1."""
+    _, gain = probed_gain(folder)
+    return {"track_gain": float(np.max(np.abs(gain)))}
+
+
+def probe_run(folder, netlist, header, device):
+    """Run the bench in folder with csa_bias opened at device; ngspice's output."""
+    opened = open_bias(netlist.read_text(), device) + open_core(CORE.read_text())
+    (folder / "open_cells.spice").write_text(opened)
+    (folder / DECK).write_text(
+        "CSA-100 bias loop\n"
+        f'.include "{header}"\n'
+        f'.include "{netlist}"\n'
+        f'.include "{PROBE.resolve()}"\n'
+        '.include "open_cells.spice"\n'
+        + BENCH.read_text())
+    return batch(folder, DECK, LOG)
 
 
 def run():
@@ -154,19 +185,21 @@ def run():
         if not path.is_file():
             raise MeasureError(f"{path} missing")
 
-    opened = open_bias(netlist.read_text()) + open_core(CORE.read_text())
-    (folder / "open_cells.spice").write_text(opened)
-    (folder / DECK).write_text(
-        "CSA-100 bias reference loop\n"
-        f'.include "{header}"\n'
-        f'.include "{netlist}"\n'
-        f'.include "{PROBE.resolve()}"\n'
-        '.include "open_cells.spice"\n'
-        + BENCH.read_text())
-
-    output = batch(folder, DECK, LOG)
+    output = probe_run(folder, netlist, header, DEVICE)
     check_supply(output, os.environ.get("SIGNOFF_VDD"))
-    return ref_margin(folder)
+    figures = ref_margin(folder)
+
+    # The tracking run gets its own folder and the run folder's ngspice
+    # settings, because the bench names its output files.
+    track = folder / TRACK_FOLDER
+    track.mkdir(exist_ok=True)
+    settings = folder / ".spiceinit"
+    if settings.is_file():
+        shutil.copy(settings, track / ".spiceinit")
+    output = probe_run(track, netlist, header, TRACK_DEVICE)
+    check_supply(output, os.environ.get("SIGNOFF_VDD"))
+    figures.update(track_gain(track))
+    return figures
 
 
 def main():

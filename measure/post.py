@@ -78,7 +78,7 @@ def post_supply(folder):
     return {"idd": max(currents) * 1e3}
 
 
-BIAS_OUTPUTS = ("ibp", "ibd", "ibt", "ibs", "ibc", "idac")
+BIAS_OUTPUTS = ("ibp", "ibd", "ibt", "ibl", "ibs", "ibc", "idac")
 
 
 def post_startup(folder):

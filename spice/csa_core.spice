@@ -9,12 +9,12 @@
 * signal path
 xpair   vdd vss inp inn sp sn xp xn ibp ct                               csa_pair
 xdegen  vdd vss sp sn rng5_b ibd ct                                   csa_degen
-xtia    vdd vss xp xn tp tn ibt vcmc                                  csa_tia
+xtia    vdd vss xp xn tp tn ibt ibl vcmc                              csa_tia
 xsf     vdd vss tp tn outp outn ibs                                   csa_sf
 xcmfb   vdd vss outp outn vcmc ibc                                    csa_cmfb
 
 * bias and trim
-xbias   vdd vss ibp ibd ibt ibs ibc idac                              csa_bias
+xbias   vdd vss ibp ibd ibt ibl ibs ibc idac                          csa_bias
 xdac    vdd vss xp xn trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 rng5 rng5_b idac  csa_dac
 
 * wire loads between blocks
@@ -27,6 +27,7 @@ cw_vcmc vcmc vss  10f
 cw_ibp  ibp  vss  20f
 cw_ibd  ibd  vss  20f
 cw_ibt  ibt  vss  20f
+cw_ibl  ibl  vss  20f
 cw_ibs  ibs  vss  20f
 cw_ibc  ibc  vss  20f
 cw_idac idac vss  20f

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bias.py   Opened bias netlist and the reference loop's margin
+# test_bias.py   Opened bias netlist and the margins of its loops
 # ----------------------------------------------------------------------------
 
 import math
@@ -25,6 +25,7 @@ XMvgs drive vgs vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20
 XMfollow sum drive vgs vss
 + sky130_fd_pr__nfet_01v8_lvt l=1 w=4
 XRvgs vss vgs vss sky130_fd_pr__res_high_po w=0.35 l=209
+XMtdeg tdrain tgate tdeg vss sky130_fd_pr__nfet_01v8_lvt l=0.18 w=80
 .ends csa_bias
 """
 
@@ -47,6 +48,13 @@ def test_follower_gate_moves_to_the_probe():
     assert "XMvgs drive vgs vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=20" in opened
     assert opened[-1] == ".ends csa_bias_open"
     assert not any("csa_pair" in line for line in opened)
+
+
+def test_tracking_gate_moves_to_the_probe():
+    opened = bias.open_bias(NETLIST, bias.TRACK_DEVICE).splitlines()
+    assert "XMtdeg tdrain drive_loop tdeg vss sky130_fd_pr__nfet_01v8_lvt l=0.18 w=80" in opened
+    assert "xloop tgate drive_loop loop_probe" in opened
+    assert "XMfollow sum drive vgs vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4" in opened
 
 
 def test_missing_follower_fails():
@@ -99,8 +107,13 @@ def forward(frequency, dc_gain, second_pole):
     return dc_gain / ((1 + s / 1e5) * (1 + s / second_pole))
 
 
-def write_loop(folder, dc_gain, second_pole):
-    a = forward(FREQUENCY, dc_gain, second_pole)
+def resonant(frequency, dc_gain, quality):
+    s = 1j * frequency / 1e7
+    return dc_gain / (s * s + s / quality + 1)
+
+
+def write_loop(folder, dc_gain, second_pole, shape=forward):
+    a = shape(FREQUENCY, dc_gain, second_pole)
     v_voltage = 1 / (1 + a + R_OUT / R_IN)
     i_voltage = -v_voltage / R_IN
     v_current = 1 / (1 / R_IN + (1 + a) / R_OUT)
@@ -149,6 +162,33 @@ def test_garbled_run_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         bias.ref_margin(tmp_path)
+
+
+# ============================================================================
+# Largest gain of the tracking loop
+# ============================================================================
+
+@pytest.mark.parametrize("dc_gain", [0.3, 0.6])
+def test_tracking_gain_of_a_flat_loop(tmp_path, dc_gain):
+    write_loop(tmp_path, dc_gain, 30e6)
+    expected = dc_gain * R_IN / (R_IN + R_OUT)
+    assert bias.track_gain(tmp_path)["track_gain"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("quality", [0.5, 2.0])
+def test_tracking_gain_takes_the_peak(tmp_path, quality):
+    write_loop(tmp_path, 0.3, quality, shape=resonant)
+    loop = np.abs(resonant(FREQUENCY, 0.3, quality)) * R_IN / (R_IN + R_OUT)
+    figure = bias.track_gain(tmp_path)["track_gain"]
+    assert figure == pytest.approx(float(np.max(loop)), rel=1e-3)
+    assert (figure > 0.5) == (quality > 1)
+
+
+def test_tracking_gain_without_its_runs_fails(tmp_path):
+    write_loop(tmp_path, 0.3, 30e6)
+    (tmp_path / "loop_v.txt").unlink()
+    with pytest.raises(MeasureError, match="loop_v.txt: file missing"):
+        bias.track_gain(tmp_path)
 
 
 # ============================================================================

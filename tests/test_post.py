@@ -341,7 +341,7 @@ def test_supply_reversed_current(tmp_path):
 # startup
 # ============================================================================
 
-OUTPUTS = ("ibp", "ibd", "ibt", "ibs", "ibc", "idac")
+OUTPUTS = ("ibp", "ibd", "ibt", "ibl", "ibs", "ibc", "idac")
 
 
 def startup_file(path, ramp, delay, tau, stop, late=None, late_tau=None):
@@ -369,7 +369,7 @@ def test_startup_worse_ramp(tmp_path, slow_delay):
     assert figures == pytest.approx({"start_us": expected, "start_dac_us": expected}, rel=5e-3)
 
 
-@pytest.mark.parametrize("late", ["ibp", "idac"])
+@pytest.mark.parametrize("late", ["ibp", "ibl", "idac"])
 def test_startup_latest_output(tmp_path, late):
     startup_file(tmp_path / "startup_fast.txt", 100e-9, 50e-9, 0.2e-6, 60e-6,
                  late=late, late_tau=3e-6)
