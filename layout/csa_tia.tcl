@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # C_X plate side (um)
-set plate 8
+set plate 8.7
 
 set cell csa_tia
 file delete -force $cell.mag

@@ -72,10 +72,10 @@ C {lab_pin.sym} 1200 470 0 1 {name=l34 sig_type=std_logic lab=tcm}
 C {lab_pin.sym} 1200 530 0 1 {name=l35 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 1180 500 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {R_L half 5.6 kOhm sets a with the tracking load current} 1230 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CX W=8 L=8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CX W=8.7 L=8.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 1 {name=l37 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1600 530 0 1 {name=l38 sig_type=std_logic lab=xn}
-T {C_X 0.13 pF, the MIM share left beside the C_gs of M_A} 1630 460 0 0 0.2 0.2 {}
+T {C_X 0.15 pF, the MIM share left beside the C_gs of M_A} 1630 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSP L=2 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l39 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 500 0 0 {name=l40 sig_type=std_logic lab=nb}
@@ -129,13 +129,13 @@ C {lab_pin.sym} 820 1220 0 1 {name=l71 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 780 1250 0 0 {name=l72 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 820 1280 0 1 {name=l73 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 820 1250 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {density of MCP} 860 1210 0 0 0.2 0.2 {}
+T {stacks one V_GS on vmid for vcas} 860 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MBC2 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1220 0 1 {name=l75 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1180 1250 0 0 {name=l76 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1220 1280 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1250 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {density of MAP, so V_DS(M_A) = V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
+T {vmid, so V_DS(M_A) sits near V_GS(M_A)} 1260 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MBIASN L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1280 0 1 {name=l79 sig_type=std_logic lab=ibt}
 C {lab_pin.sym} -20 1250 0 0 {name=l80 sig_type=std_logic lab=ibt}
