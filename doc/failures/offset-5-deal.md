@@ -17,10 +17,11 @@ The runs used the offset bench on the extracted core with the stage's netlist ed
 | Change | Seeds 1 to 30 | Seeds 101 to 340 | Cost |
 |---|---|---|---|
 | none | 2.61 mV | 2.14 mV | |
-| RS twice as long and RNB with it | 2.43 mV | 1.95 mV | sinks keep 0.056 V over V_DS,sat at sf_hot, K reaches 0.703 there |
+| RS twice as long and RNB with it | 2.43 mV | 1.95 mV | sinks keep 0.056 V over V_DS,sat at sf_hot, K reaches 0.71 there |
 | RS 2 um wide and 58 um long, RNB twice as long | 2.47 mV | 1.98 mV | as above |
 | RS half as wide | 2.52 mV | 2.04 mV | resistor mismatch rises |
 | sinks twice as wide | 2.51 mV | 2.02 mV | none measured |
+| RS doubled and the sinks twice as wide | 2.37 mV | 1.89 mV | K 0.639 to 0.745 and bw_5 104 MHz at ff_rchigh_hot before C_X is re-tuned |
 | R_F, R5 and R20 scaled by 0.85 with RS doubled | 2.24 mV | 1.82 mV | 20 V/V gain down 8.5% before re-centring, the range switch a larger share of R_deg |
 
 ## Fix
