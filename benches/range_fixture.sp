@@ -76,10 +76,21 @@ vfit   fit   0 pwl(0 0 0.18u 0 0.1801u 1 0.26u 1 0.2601u 0 0.40u 0 0.4001u 1 0.4
 vhold  hold  0 pwl(0 0 0.06u 0 0.0601u 1 0.14u 1 0.1401u 0 0.56u 0 0.5601u 1 0.64u 1 0.6401u 0)
 vfinal final 0 pwl(0 0 0.359u 0 0.3591u 1 0.379u 1 0.3791u 0)
 
+* pair headroom replica
+* One finger of the pair sees the pair's four node voltages, so it gives the
+* pair's V_SD and V_DS,sat whether csa_pair is drawn or not. The sources take
+* no current from the amplifier.
+bmsrc  msrc  0 v = v(xdut.xcore.sp)
+bmgate mgate 0 v = v(inp)
+bmdrn  mdrn  0 v = v(xdut.xcore.xp)
+bmwell mwell 0 v = v(xdut.xcore.ct)
+xmrep  mdrn mgate msrc mwell sky130_fd_pr__pfet_01v8 L=0.25 W=15 nf=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save sinp sinn outp outn range_act fit hold final
+save @m.xmrep.msky130_fd_pr__pfet_01v8[vds] @m.xmrep.msky130_fd_pr__pfet_01v8[vdsat]
 
 * The clock and input edges set their own breakpoints, so the step limit
 * only keeps the ramps and the settling after the range change sampled.
@@ -90,6 +101,8 @@ let rng = v(range_act)
 let fit = v(fit)
 let hold = v(hold)
 let final = v(final)
-wrdata top.txt vin vod rng fit hold final
+let pair_vsd = abs(@m.xmrep.msky130_fd_pr__pfet_01v8[vds])
+let pair_vdsat = abs(@m.xmrep.msky130_fd_pr__pfet_01v8[vdsat])
+wrdata top.txt vin vod rng fit hold final pair_vsd pair_vdsat
 .endc
 

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure import characteristics, waves
 from measure.runs import report
 from measure.waves import MeasureError, read_waves
@@ -95,7 +97,8 @@ def post_startup(folder):
 
 
 def post_top(folder):
-    data = read_waves(folder / "top.txt", "time", real=["vin", "vod", "rng", "fit", "final"])
+    data = read_waves(folder / "top.txt", "time",
+                      real=["vin", "vod", "rng", "fit", "final", "pair_vsd", "pair_vdsat"])
     signals = data["vin"], data["vod"], data["rng"], data["fit"]
     gain_20 = waves.range_gain(*signals, high=False)
     gain_5 = waves.range_gain(*signals, high=True)
@@ -106,6 +109,7 @@ def post_top(folder):
         "gain_5": gain_5,
         "gain_err_pct": waves.gain_error_percent(gain_20, gain_5),
         "switch_err_mv": switch_err * 1e3,
+        "pair_margin_mv": float(np.min(data["pair_vsd"] - data["pair_vdsat"])) * 1e3,
     }
 
 

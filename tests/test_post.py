@@ -401,7 +401,7 @@ def test_startup_missing_output(tmp_path):
 # top
 # ============================================================================
 
-def top_file(path, gain_20, gain_5, bump, drop=()):
+def top_file(path, gain_20, gain_5, bump, drop=(), margins=(0.05, 0.08)):
     changes, stop, segment = (700e-9, 1400e-9), 2100e-9, 700e-9
     time = np.linspace(0, stop, 4201)
     rng = np.interp(time, [0, changes[0] - 0.5e-9, changes[0] + 0.5e-9,
@@ -414,7 +414,9 @@ def top_file(path, gain_20, gain_5, bump, drop=()):
     vod[after] += bump * np.exp(-(time[after] - changes[1]) / 10e-9)
     fit = ((phase > 0.32) & (phase < 0.68)).astype(float)
     final = ((phase > 0.2) & (phase < 0.25)).astype(float)
-    vectors = {"vin": vin, "vod": vod, "rng": rng, "fit": fit, "final": final}
+    vsd = np.where(time < stop / 2, 0.2 + margins[0], 0.2 + margins[1])
+    vectors = {"vin": vin, "vod": vod, "rng": rng, "fit": fit, "final": final,
+               "pair_vsd": vsd, "pair_vdsat": np.full_like(time, 0.2)}
     for name in drop:
         del vectors[name]
     write_wrdata(path, "time", time, vectors)
@@ -426,11 +428,26 @@ def test_top(tmp_path):
     assert code == 0
     assert figures == pytest.approx({
         "gain_20": 19.7, "gain_5": 5.1, "gain_err_pct": 2.0,
-        "switch_err_mv": 4 * math.exp(-3),
+        "switch_err_mv": 4 * math.exp(-3), "pair_margin_mv": 50,
     }, rel=1e-4)
 
 
-@pytest.mark.parametrize("vector", ["fit", "final"])
+@pytest.mark.parametrize("margins", [(0.03, 0.11), (0.11, 0.03)])
+def test_top_pair_margin_is_the_least(tmp_path, margins):
+    top_file(tmp_path / "top.txt", 20, 5, 0, margins=margins)
+    code, figures, _ = post(tmp_path, "top")
+    assert code == 0
+    assert figures["pair_margin_mv"] == pytest.approx(30, rel=1e-6)
+
+
+def test_top_pair_below_saturation(tmp_path):
+    top_file(tmp_path / "top.txt", 20, 5, 0, margins=(-0.02, 0.05))
+    code, figures, _ = post(tmp_path, "top")
+    assert code == 0
+    assert figures["pair_margin_mv"] == pytest.approx(-20, rel=1e-6)
+
+
+@pytest.mark.parametrize("vector", ["fit", "final", "pair_vsd", "pair_vdsat"])
 def test_top_missing_vector(tmp_path, vector):
     top_file(tmp_path / "top.txt", 20, 5, 0, drop=[vector])
     expect_failure(tmp_path, "top", f"vector {vector} missing")

@@ -111,7 +111,7 @@ def test_included_bench_instances_are_counted(tmp_path):
 def test_range_fixture_buffers_follow_the_amplifier():
     instances = [line.split()[0] for line in FIXTURE.read_text().splitlines()
                  if line[:1].lower() == "x"]
-    assert instances == ["xdut", "xbclk", "xbcyc", "xbrst", "xbreq"]
+    assert instances == ["xdut", "xbclk", "xbcyc", "xbrst", "xbreq", "xmrep"]
 
 
 # ============================================================================
