@@ -312,13 +312,15 @@ of the same names. The tails of csa_pair were then narrowed to 140/2 um
 (failure note on the tails' headroom when cold), which brought bw_ratio and
 peak_5 at ss_rclow_cold and sf_cold within their limits.
 
-The run of ``.ci/run`` on a clean clone at revision 293beb4, on the extracted
-core, ended SIGNOFF OPEN on this configuration with the missed rows below
-open on signoff/pending. Every row's figures in that run are listed in the
-table below, over tt and the ten crossings and, where the row sweeps it, both
-ends of the common-mode range.
+The run of ``.ci/run`` on a clean clone at revision 987dbf3, on the extracted
+core with the tracking reference of section 5, ended SIGNOFF PASS on this
+configuration. Every row's figures in that run are listed in the table
+below, over tt and the ten crossings and, where the row sweeps it, both ends
+of the common-mode range. Before the tracking reference, the run at 293beb4
+missed bw_5 (94.0 MHz) and the damping rows (0.763) at ff_rchigh_hot and
+function at fs_hot (13.5 %), with vcm 0 V where the row sweeps it.
 
-.. list-table:: Crossing rows in the CI run at 293beb4
+.. list-table:: Crossing rows in the CI run at 987dbf3
    :header-rows: 1
 
    * - Row
@@ -329,64 +331,174 @@ ends of the common-mode range.
      - Status
    * - bw_20
      - at least 100 MHz
-     - 100.14 MHz
-     - ff_rchigh_hot, vcm 0 V
-     - 100.1 to 212.4 MHz
+     - 130.5 MHz
+     - ff_rchigh_cold, vcm 0 V
+     - 130.5 to 175.9 MHz
      - met
    * - bw_5
      - at least 100 MHz
-     - 94.03 MHz
-     - ff_rchigh_hot, vcm 0 V
-     - 94.0 to 253.6 MHz
-     - missed
+     - 123.2 MHz
+     - ff_rchigh_cold, vcm 0 V
+     - 123.2 to 206.9 MHz
+     - met
    * - bw_ratio
      - 0.8 to 1.2
-     - 1.194
+     - 1.176
      - ss_rclow_cold, vcm 0.2 V
-     - 0.922 to 1.194
+     - 0.940 to 1.176
      - met
    * - peak_20
      - at most 1 dB
-     - 0.36 dB
-     - ss_rclow_cold, vcm 0.2 V
-     - 0 to 0.36 dB
+     - 0.13 dB
+     - fs_hot, vcm 0.2 V
+     - 0.00 to 0.13 dB
      - met
    * - peak_5
      - at most 1 dB
-     - 0.997 dB
+     - 0.33 dB
      - ss_rclow_cold, vcm 0.2 V
-     - 0 to 0.997 dB
+     - 0.00 to 0.33 dB
      - met
    * - settle_20
      - at most 20 ns
-     - 8.60 ns
+     - 8.80 ns
      - ss_cold_hv, vcm 0 V
-     - 5.84 to 8.60 ns
+     - 6.48 to 8.80 ns
      - met
    * - settle_5
      - at most 20 ns
-     - 8.52 ns
-     - ff_rchigh_cold, vcm 0.2 V
-     - 5.58 to 8.52 ns
+     - 8.84 ns
+     - ff_rchigh_hot, vcm 0 V
+     - 6.28 to 8.84 ns
      - met
    * - damping_20
      - 0.55 to 0.75
-     - 0.763
-     - ff_rchigh_hot
-     - 0.583 to 0.763
-     - missed
+     - 0.609
+     - fs_hot
+     - 0.609 to 0.650
+     - met
    * - damping_5
      - 0.55 to 0.75
-     - 0.762
-     - ff_rchigh_hot
-     - 0.583 to 0.762
-     - missed
+     - 0.609
+     - fs_hot
+     - 0.609 to 0.650
+     - met
    * - function
      - at most 10 %
-     - 13.52 %
+     - 9.17 %
      - fs_hot, vcm 0 V
-     - 1.13 to 13.52 %
-     - missed
+     - 0.57 to 9.17 %
+     - met
 
 The tables of section 2 were not run again with ``make crossings`` on this
 revision.
+
+5 Tracking reference
+====================
+
+The transimpedance stage's open-loop gain a = g_m,A*R_L followed the pfet
+reference, so it fell at the fast, hot corner while the passives were slow,
+and K rose to 0.763 at ff_rchigh_hot. The stage's load sources now take
+their current from a second constant-g_m core in csa_bias (pin ibl), whose
+g_m device is an nfet_01v8_lvt at M_A's length and whose resistor is
+res_high_po of R_L's width. The sinks at xp and xn and the cascode bias
+stay on the pfet reference, because the sinks must follow the pair's
+current (failure note on the tracking sinks).
+
+The tracking reference alone left K at 0.586 to 0.740 on the edited
+netlist. The rest of the spread came from the stage's drain resistance at
+the fast corners, where M_A and its cascodes at 0.15 um kept about half
+the g_m/g_ds of the slow corners. M_A is therefore 320/0.18 um a side, at
+the same current and twice its former width, and the cascodes 160/0.3 um.
+R_L (33 um a side), C_X (8.7 um square) and the load current (7/6 of the
+core's) then centred K (failure note on the damping spread). The wider M_A
+lowers V_xp and gives the pair back part of its V_SD at the bottom of the
+common-mode range (failure note on the wider input device).
+
+The table below gives the stage's K and natural frequency, the least margin
+of the pair's V_SD over its V_DS,sat on the top bench's record with vcm
+0 V, and the worse range's gain error of the top bench at each crossing.
+The pair's margin is read from a replica finger in the bench that sees the
+pair's four node voltages.
+
+.. list-table:: Stage and pair at each corner, CI run at 987dbf3
+   :header-rows: 1
+
+   * - Corner
+     - K
+     - f0 (MHz)
+     - Pair V_SD over V_DS,sat, vcm 0 V (mV)
+     - Gain error, worst (%)
+   * - tt
+     - 0.622
+     - 131.7
+     - 278
+     - 2.31
+   * - ss_cold_hv
+     - 0.627
+     - 111.3
+     - 376
+     - 5.39
+   * - ff_hot_lv
+     - 0.650
+     - 153.0
+     - 119
+     - 8.26
+   * - ss_rclow_cold
+     - 0.619
+     - 152.0
+     - 374
+     - 6.78
+   * - ss_rclow_hot
+     - 0.623
+     - 151.4
+     - 127
+     - 8.46
+   * - ff_rchigh_cold
+     - 0.649
+     - 112.3
+     - 371
+     - 3.82
+   * - ff_rchigh_hot
+     - 0.645
+     - 112.7
+     - 121
+     - 2.75
+   * - sf_cold
+     - 0.650
+     - 127.8
+     - 485
+     - 7.20
+   * - sf_hot
+     - 0.649
+     - 131.1
+     - 234
+     - 3.55
+   * - fs_cold
+     - 0.637
+     - 122.7
+     - 269
+     - 1.86
+   * - fs_hot
+     - 0.609
+     - 129.3
+     - 23
+     - 9.17
+
+At the locked corners K spans 0.622 (tt) to 0.642 (ss_cold) and f0 106.9
+MHz (ss_cold) to 159.3 MHz (ff_cold), so K lies between 0.609 and 0.650 at
+every corner of both configurations. f0 at ss_rclow_cold (152.0 MHz) and
+sf_cold (127.8 MHz) stays under the 175 MHz and 144 MHz that held the cold
+rows before. Every crossing row keeps a tenth of its limit as margin: the
+least bandwidth is 123.2 MHz against 110 MHz, the largest peaking 0.33 dB
+against 0.9 dB, and bw_ratio stays within 0.940 to 1.176 against 0.82 to
+1.18. The gain error at fs_hot with vcm 0 V, 9.17 %, meets its limit with less
+than a tenth of it to spare. There the pair keeps 44 mV of V_SD over
+V_DS,sat at the operating point, against 26 mV before, and 23 mV at the
+least on the record, and the loss is the pair's output resistance against
+the stage's input resistance.
+
+The stretch rows' 150 MHz is not reached: bw_20 reads 122.8 MHz at ss_cold,
+and a MIM capacitor across R5, tried once, lifts the 5 V/V range alone
+(failure note on the 5 V/V zero across R5).
+

@@ -14,7 +14,7 @@ of a buck converter on SKY130. It amplifies the voltage across the sense
 resistor by 20 V/V at light load or 5 V/V at heavy load, with more than
 100 MHz of bandwidth in both ranges, and hands the loop's current comparator
 a differential copy with its offset trimmed out. It runs from one supply of
-1.62 V to 1.98 V over -40 C to 125 C and draws about 1.2 mA.
+1.62 V to 1.98 V over -40 C to 125 C and draws about 1.3 mA.
 
 The signal path is open loop. A degenerated PMOS pair turns the input
 voltage into current, a Cherry-Hooper transimpedance stage turns it back
@@ -23,9 +23,12 @@ switch changes the source degeneration alone, so both ranges share the
 transimpedance stage and its damping. A peaking capacitor C_P across the
 switched part of the degeneration adds a zero in the 20 V/V range, which
 keeps the two bandwidths within a few percent of each other. A constant-g_m
-bias holds g_m*R of the pair over process, supply and temperature, a slow
-common-mode loop holds the outputs at 0.45 V, and a 6-bit current DAC trims
-the offset of each range. The control logic csa_ctrl changes range only at
+bias holds g_m*R of the pair over process, supply and temperature, and a
+second one, whose g_m device is an nfet_01v8_lvt at the length of the
+transimpedance stage's input device, sets that stage's load current, so
+that its open-loop gain and damping hold as well. A slow common-mode loop
+holds the outputs at 0.45 V, and a 6-bit current DAC trims the offset of
+each range. The control logic csa_ctrl changes range only at
 the start of a switching cycle.
 
 2 Block diagram
@@ -96,7 +99,7 @@ Every row of the specification is listed in the table below with its
 conditions, its least, typical and greatest figure over the corners or the
 mismatch samples, its unit and its limit. The figures come from the whole
 ``signoff run signoff/csa.toml`` of ``.ci/run`` on a clean clone at revision
-293beb4, called the CI run below. The corners are tt (1.80 V, 27 C), ss_cold
+987dbf3, called the CI run below. The corners are tt (1.80 V, 27 C), ss_cold
 and ss_hot (ss transistors, 1.62 V, high resistance and capacitance, -40 C
 and 125 C), and ff_cold and ff_hot (ff transistors, 1.98 V, low resistance
 and capacitance, -40 C and 125 C), with the input common mode vcm at 0.1 V
@@ -123,14 +126,15 @@ The logic's timing at 125 C and 1.98 V rests on the transistor-level top
 bench, which runs csa_ctrl as kit cells at every corner.
 
 The noise is integrated by .noise with the inputs fed through 100 Ohm and
-the outputs loaded by 70 fF. Referred to the input, it is 0.151 mV rms at
-20 V/V and 0.587 mV rms at 5 V/V at tt in the CI run, and the spot density
+the outputs loaded by 70 fF. Referred to the input, it is 0.144 mV rms at
+20 V/V and 0.559 mV rms at 5 V/V at tt in the CI run, and the spot density
 at 1 MHz is 11.3 nV/sqrt(Hz) and 43.4 nV/sqrt(Hz). The rejection is the differential
 gain over the gain from the supply or the input common mode to the
 differential output, read on mismatch samples because the nominal circuit
 is symmetric. In the supply runs the range levels follow the supply, as
-csa_ctrl's outputs do. The 10 Hz point of the ac run stands for DC, and a transfer
-function analysis of sample 1 gave the same 82.4 dB. Linearity is taken
+csa_ctrl's outputs do. The 10 Hz point of the ac run stands for DC. A
+transfer function analysis of sample 1 gave the same 82.4 dB at revision
+987dbf3, and it was not run again. Linearity is taken
 from a DC sweep of 21 points over 20 mV each way at 20 V/V and 80 mV each
 way at 5 V/V, against the least-squares line.
 
@@ -138,7 +142,7 @@ way at 5 V/V, against the least-squares line.
 ================
 
 The curves are drawn by scripts/datasheet.py (``make datasheet``) from the
-waveform files that the benches of the CI run at 293beb4 wrote, on the
+waveform files that the benches of the CI run at 987dbf3 wrote, on the
 extracted core.
 
 .. figure:: figures/curve_ac.png
@@ -222,11 +226,23 @@ csa_cmfb senses the mean of outp and outn and holds it at vdd/4 (0.45 V at
 1.8 V) by steering the share of the sinks at xp and xn that carries R_F's
 standing current. The loop is slow against the signal path and has more than
 80 degrees of phase margin at every corner (row cmfb_pm). csa_bias is a beta
-multiplier with a start-up circuit. It also makes the DAC's reference, a
-PTAT current and a V/R current added, and its V/R loop has more than 80
-degrees of phase margin (row ref_pm). After a fast or a slow supply ramp the
-last bias output, the DAC reference, settles within 1% in less than the
-startup row's figure.
+multiplier with a start-up circuit, whose g_m device is a pfet_01v8 at the
+pair's length. It also makes the DAC's reference, a PTAT current and a V/R
+current added, and its V/R loop has more than 80 degrees of phase margin
+(row ref_pm).
+
+The transimpedance stage's load sources take their current from a second
+beta multiplier in csa_bias through the pin ibl. Its g_m device Mtgm is an
+nfet_01v8_lvt at the length of the stage's input device M_A (0.18 um) and
+near its current density,
+its resistor Rtgm is res_high_po of R_L's width, and a pfet_01v8_lvt mirror
+of 60/4 um keeps its current off the supply. g_m,A*R_L is then a device
+ratio times a resistor ratio. The sinks at xp and xn and the cascode bias
+stay on the pfet reference, which also sets the pair's current, so that
+csa_cmfb only steers R_F's standing current. The core's positive loop has a
+gain of 0.40 to 0.43 over the corners (row track_gain, at most 0.8), and it
+has its own start-up circuit. After a fast or a slow supply ramp every bias
+output settles within 1% in less than the startup row's figure.
 
 7 Range-change transient
 ========================
@@ -278,8 +294,8 @@ The areas of the drawn blocks are given below.
      - 4308
      - ``signoff run signoff/csa_degen.toml``
    * - csa_tia
-     - 85.25 x 127.35
-     - 10857
+     - 97.4 x 127.35
+     - 12404
      - ``signoff run signoff/csa_tia.toml``
    * - csa_ctrl
      - 60 x 60 (die)
@@ -391,9 +407,9 @@ runs the model in Icarus with those parameters, reads the model's bandwidth
 from a sine sweep of 40 points a decade, and prints the error against the
 transistors. It fails when the model's trim shift and the transistors'
 differ in sign for either code in either range. The figures of the CI
-run at 293beb4 are given below.
+run at 987dbf3 are given below.
 
-.. list-table:: Model fit and agreement, CI run at 293beb4
+.. list-table:: Model fit and agreement, CI run at 987dbf3
    :header-rows: 1
 
    * - Corner
@@ -407,94 +423,94 @@ run at 293beb4 are given below.
      - Error (%)
    * - tt
      - 20
-     - 20.45
-     - 151.3
-     - 0.650
+     - 20.31
+     - 147.1
+     - 0.677
      - 0.389
-     - 164.9
-     - 163.2
-     - 1.00
+     - 154.5
+     - 153.3
+     - 0.78
    * - tt
      - 5
-     - 5.075
-     - 151.0
-     - 0.645
+     - 5.048
+     - 146.6
+     - 0.674
      - 0.407
-     - 166.0
-     - 163.9
-     - 1.26
+     - 154.9
+     - 153.4
+     - 0.92
    * - ss_cold
      - 20
-     - 20.83
-     - 126.1
-     - 0.638
+     - 20.48
+     - 121.2
+     - 0.702
      - 0.388
-     - 139.9
-     - 138.2
-     - 1.20
+     - 122.8
+     - 121.9
+     - 0.72
    * - ss_cold
      - 5
-     - 5.167
-     - 126.2
-     - 0.635
+     - 5.101
+     - 121.0
+     - 0.701
      - 0.402
-     - 141.0
-     - 138.9
-     - 1.49
+     - 122.9
+     - 121.9
+     - 0.82
    * - ss_hot
      - 20
-     - 19.59
-     - 118.8
-     - 0.665
+     - 19.53
+     - 119.9
+     - 0.685
      - 0.398
-     - 126.6
-     - 125.8
-     - 0.63
+     - 124.8
+     - 123.6
+     - 0.99
    * - ss_hot
      - 5
-     - 4.912
-     - 118.5
-     - 0.664
+     - 4.897
+     - 119.6
+     - 0.684
      - 0.412
-     - 126.7
-     - 125.8
-     - 0.72
+     - 124.9
+     - 123.4
+     - 1.14
    * - ff_cold
      - 20
-     - 20.24
-     - 185.6
-     - 0.734
+     - 20.39
+     - 179.2
+     - 0.694
      - 0.384
-     - 179.3
-     - 178.6
-     - 0.39
+     - 183.5
+     - 182.3
+     - 0.63
    * - ff_cold
      - 5
-     - 5.110
-     - 184.8
-     - 0.729
+     - 5.137
+     - 178.1
+     - 0.689
      - 0.399
-     - 179.8
-     - 178.9
-     - 0.49
+     - 184.0
+     - 182.6
+     - 0.77
    * - ff_hot
      - 20
-     - 18.81
-     - 171.9
-     - 0.799
+     - 19.38
+     - 176.8
+     - 0.690
      - 0.408
-     - 150.2
-     - 149.9
-     - 0.25
+     - 182.0
+     - 180.9
+     - 0.60
    * - ff_hot
      - 5
-     - 4.800
-     - 171.3
-     - 0.795
+     - 4.911
+     - 176.4
+     - 0.680
      - 0.423
-     - 150.8
-     - 150.3
-     - 0.34
+     - 184.9
+     - 183.1
+     - 0.99
 
 The model's gain equals the transistors' to four digits at every corner, and
 the offset of the nominal netlist is under 1.1 uV. The error of about 1%
@@ -559,7 +575,7 @@ OpenROAD flow on sky130hd at 50 MHz, with a 5% derate, and measure.flow
 times the routed block at each Liberty corner alone with its extracted
 parasitics. The results of the CI run are given below.
 
-.. list-table:: Routed csa_ctrl, CI run at 293beb4
+.. list-table:: Routed csa_ctrl, CI run at 987dbf3
    :header-rows: 1
 
    * - Corner
@@ -619,8 +635,9 @@ model's 20 V/V bandwidth follows the slip.
 12 Open items
 =============
 
-Every row of the specification is met in the CI run. The items below stay
-open, and the first four stand on signoff/pending with their figures.
+Every row of the specification but the 5 V/V offset row is met in the CI
+run. The items below stay open, and the first two stand on signoff/pending
+with their figures.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -628,26 +645,18 @@ open, and the first four stand on signoff/pending with their figures.
 
    * - Item
      - State
-   * - Crossing ff_rchigh_hot (ff, 1.98 V, 125 C, high R and C)
-     - bw_5 94.0 MHz at vcm 0 V (at least 100 MHz) and damping 0.763 (at
-       most 0.75), rows of signoff/csa_crossings.toml. The stage's open-loop
-       gain falls when hot while the passives are slow
-   * - Crossings fs_hot and ff_hot_lv, vcm 0 V
-     - function 13.5 % and 10.4 % (at most 10 %). The pair keeps 0.15 V of
-       V_SD against 0.12 V of V_DS,sat at fs_hot, and the range switch's
-       spread accounts for about 1 % of the loss (failure note on the
-       switch's share)
-   * - Tracking bias of the transimpedance stage
-     - not built yet. The three crossing misses above wait on it and on the
-       re-centring of the stage
+   * - Offset at 5 V/V
+     - offset_sigma_5 read 2.61 mV on its 30 samples (at most 2.5 mV).
+       The redrawn transimpedance stage deals the fixed seeds' mismatch
+       again, and on 240 samples outside those seeds the 5 V/V sigma is
+       2.14 mV, against 2.27 mV for the stage before. ``make offset100``
+       gave 2.33 mV. The split tails dominate through R5, and the attempts
+       are in the failure note on the 5 V/V offset deal
    * - Stretch rows, 150 MHz in each range
-     - 126.6 MHz at 20 V/V and 126.7 MHz at 5 V/V at ss_hot in the CI run.
-       Printed, and gating nothing
-   * - Offset margin at 5 V/V
-     - ``make offset100`` gave 1.95 mV on the extracted core, against the
-       1.9 mV that keeps the 30-sample row safe from a new deal of the fixed
-       seed. The attempts are in the failure note on the 5 V/V offset
-       margin
+     - 122.8 MHz at 20 V/V and 122.9 MHz at 5 V/V at ss_cold in the CI run.
+       Printed, and gating nothing. 150 MHz at 20 V/V would put f0 above
+       the 175 MHz that keeps the cold crossing rows met (failure note on
+       the 5 V/V zero across R5)
    * - Blocks not drawn
      - csa_sf, csa_cmfb, csa_bias and csa_dac are simulated from their
        schematics with estimated wire loads, and no layout puts the blocks

@@ -272,7 +272,8 @@ layouts (capacitance-only extraction) and the other cells as schematics.
 
 The crossing configuration, the characteristics rows and the narrower tails
 were read and run on a clean clone. The rows below continue the numbering
-above.
+above. Rows 30 to 32 come from the plan's review of the tracking reference
+and from building it.
 
 .. list-table:: Review findings of the crossing rows and characteristics
    :header-rows: 1
@@ -332,3 +333,46 @@ above.
      - ``time bash .ci/run`` on a clean clone, scaled by one offset sample
        as CSA-100: Architecture, section 9, says: 48 CPU-minutes at
        293beb4
+   * - 30
+     - A tracking reference for nfet_01v8_lvt works against the 20 V/V gain
+       at fs_hot with vcm 0 V: its current rises faster with temperature
+       than the pfet reference's, which raises V_xp and leaves the pair
+       less V_SD, and the range switch sees only V_ct as its V_SG
+     - Serious
+     - The stage's load sources take their current from the tracking
+       reference through their own pin ibl, while the sinks and the
+       cascode bias stay on the pfet law. M_A is twice as wide (320/0.18
+       um a side) at the same current, which lowers V_xp, and C_X's MIM
+       share is reduced by its added C_gs. The switch stays at 100/0.35
+       um, whose spread is about 1% of the gain (failure notes on the
+       switch's share, the wider input device and the tracking sinks)
+     - Rows function of signoff/csa.toml and signoff/csa_crossings.toml,
+       at fs_hot and ff_hot_lv with vcm 0 V, in the CI run at 987dbf3
+   * - 31
+     - Centring the stage for 150 MHz at the high-corner passives fails
+       the cold crossing rows, because f0 follows the passives while the
+       5 V/V range's source-node zero follows junction capacitance
+     - Serious
+     - The restored open-loop gain lifts the fast, high-passive corner
+       instead: the cascoded M_A at 0.18 um and cascodes at 160/0.3 um
+       keep the drain resistance at the fast corners, so K spans
+       0.609 to 0.650 over tt, the locked corners and the crossings, and f0 at
+       ss_rclow_cold and sf_cold stays below 175 MHz and 144 MHz. One try
+       of a MIM across R5 lifted the 5 V/V range alone, so the stretch
+       rows stay open (failure notes on the damping spread and on the
+       5 V/V zero across R5)
+     - Rows bw_ratio, peak_5, bw_5, damping_20 and damping_5 of
+       signoff/csa_crossings.toml in the CI run at 987dbf3
+   * - 32
+     - The 5 V/V offset row rests on the deal of its 30 samples. With
+       about 15% of margin on its population, a redraw that deals the
+       stage's sinks again moved the figure from under the limit to
+       2.61 mV against 2.5 mV
+     - Serious
+     - None in this revision. The row stands on signoff/pending with its
+       figure. On 240 samples outside the rows' seeds the stage's 5 V/V
+       sigma is 2.14 mV, and the attempts in the failure note on the
+       5 V/V offset deal reach 1.82 mV at a cost to headroom, gain or
+       damping. The split tails dominate through R5
+     - ``make offset100`` at 1cf40f5, and the failure note's runs
+

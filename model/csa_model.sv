@@ -8,16 +8,16 @@ module csa_model #(
     // Defaults are the model bench's fit at tt on the extracted core
 
     // 20 V/V range
-    parameter real GAIN_20   = 20.46,     // V/V
-    parameter real F0_20     = 151.4e6,   // Hz
-    parameter real ZETA_20   = 0.649,
+    parameter real GAIN_20   = 20.31,     // V/V
+    parameter real F0_20     = 147.1e6,   // Hz
+    parameter real ZETA_20   = 0.677,
     parameter real OFFSET_20 = 0.0,       // V, input-referred
     parameter real STEP_20   = 0.389e-3,  // V per trim code, input-referred
 
     // 5 V/V range
-    parameter real GAIN_5    = 5.071,
-    parameter real F0_5      = 154.2e6,
-    parameter real ZETA_5    = 0.638,
+    parameter real GAIN_5    = 5.048,
+    parameter real F0_5      = 146.6e6,
+    parameter real ZETA_5    = 0.674,
     parameter real OFFSET_5  = 0.0,
     parameter real STEP_5    = 0.407e-3,
 

@@ -265,9 +265,8 @@ The lowest figure, 106.2 MHz at ss_hot, is 6% above the limit.
 
 The amplifier's figures with this cell, its damping factor over the corners
 and the crossings and its bandwidth, are given in CSA-100 current-sense
-amplifier, SKY130, section 4, and in Crossings, section 2, and are not
-repeated here. Both were last produced before this drawing, and neither was
-run again for this document.
+amplifier, SKY130, section 4, and in Crossings, sections 4 and 5, from the
+CI run at 987dbf3 on this drawing, and are not repeated here.
 
 6 Open items
 ============

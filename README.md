@@ -6,7 +6,7 @@
 
 CSA-100 is a low-side current-sense amplifier for the peak-current-mode loop of a buck converter on SKY130. It amplifies the sense-resistor voltage by 20 V/V (light load) or 5 V/V (heavy load) with more than 100 MHz of bandwidth in both ranges, and hands the loop's current comparator a differential copy with its offset trimmed out. It runs from 1.62 V to 1.98 V over -40 C to 125 C.
 
-The signal path is open loop. A degenerated PMOS pair turns the input voltage into current, a Cherry-Hooper transimpedance stage turns it back into voltage, and NMOS source followers drive the comparator. The range switch changes the degeneration alone, so both ranges share the transimpedance stage and its damping. A peaking capacitor C_P across the switched part of the degeneration widens the 20 V/V range to match the 5 V/V range. A constant-g_m bias holds g_m*R of the pair over process, supply and temperature, a slow common-mode loop holds the output at 0.45 V, and a 6-bit current DAC trims the offset of each range.
+The signal path is open loop. A degenerated PMOS pair turns the input voltage into current, a Cherry-Hooper transimpedance stage turns it back into voltage, and NMOS source followers drive the comparator. The range switch changes the degeneration alone, so both ranges share the transimpedance stage and its damping. A peaking capacitor C_P across the switched part of the degeneration widens the 20 V/V range to match the 5 V/V range. A constant-g_m bias holds g_m*R of the pair over process, supply and temperature, and a second one with an nfet_01v8_lvt g_m device sets the transimpedance stage's load current, so that its open-loop gain g_m*R_L and its damping hold as well. A slow common-mode loop holds the output at 0.45 V, and a 6-bit current DAC trims the offset of each range.
 
 ## 1 Block diagram
 
@@ -26,49 +26,50 @@ The signal path is open loop. A degenerated PMOS pair turns the input voltage in
 
 doc/datasheet.rst is the datasheet of CSA-100. It gives every row with its conditions, its least, typical and greatest figure and its source, the typical curves, the operation, the layout, the model and what stays open.
 
-Every figure below comes from one run: the whole `signoff run` of signoff/csa.toml and signoff/csa_crossings.toml in `.ci/run` on a clean clone at revision 293beb4. signoff/csa.toml ended SIGNOFF PASS, with all 35 rows met and its three planted faults caught, and signoff/csa_crossings.toml ended SIGNOFF OPEN with only the rows that signoff/pending lists. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
+Every figure below comes from one run: the whole `signoff run` of signoff/csa.toml and signoff/csa_crossings.toml in `.ci/run` on a clean clone at revision 987dbf3. signoff/csa.toml ended SIGNOFF OPEN, with 35 of its 36 rows met and its three planted faults caught, and only offset_sigma_5 missed, which signoff/pending lists. signoff/csa_crossings.toml ended SIGNOFF PASS. csa_pair, csa_degen and csa_tia are simulated from their drawn layouts (Magic's capacitance-only extraction, the extracted core), csa_sf, csa_cmfb, csa_bias and csa_dac from their xschem netlists with junction areas and estimated wire loads, and csa_ctrl as synthesised kit cells. signoff names such a mixed run "on the schematic" because some cells are not drawn. The model rows compare the real-number model with that netlist, the logic rows run the RTL in Icarus, and the flow rows time the routed csa_ctrl. The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot, each at vcm of 0 V and 0.2 V where the row sweeps it. Each row gives its worst figure and the range over the corners or samples.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| bw_20 | at least 100 MHz | 125.1 MHz | ss_hot, vcm 0 V | 125.1 to 179.8 MHz |
-| bw_5 | at least 100 MHz | 123.7 MHz | ss_hot, vcm 0 V | 123.7 to 181.0 MHz |
-| bw_ratio | 0.8 to 1.2 | 1.062 | ss_cold, vcm 0.2 V | 0.989 to 1.062 |
-| peak_20 | at most 1 dB | 0.23 dB | ss_cold, vcm 0.2 V | 0 to 0.23 dB |
-| peak_5 | at most 1 dB | 0.37 dB | ss_cold, vcm 0.2 V | 0 to 0.37 dB |
-| bw150_20, bw150_5 (stretch, not met) | at least 150 MHz | 126.6 MHz, 126.7 MHz | ss_hot | |
-| settle_20 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.0 to 9.3 ns |
-| settle_5 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.0 to 9.3 ns |
-| offset_sigma_20 | at most 2.5 mV | 1.01 mV | tt, 30 samples | |
-| offset_sigma_5 | at most 2.5 mV | 1.97 mV | tt, 30 samples | |
-| trim_27_20 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.00 to 0.19 mV |
-| trim_27_5 | at most 0.5 mV | 0.20 mV | tt, 30 samples | 0.00 to 0.20 mV |
-| trim_temp_20 | at most 2 mV | 0.22 mV | tt, 30 samples | 0.02 to 0.22 mV |
-| trim_temp_5 | at most 2 mV | 0.37 mV | tt, 30 samples | 0.04 to 0.37 mV |
-| idd | at most 2 mA | 1.21 mA | tt | |
-| damping_20, damping_5 | 0.55 to 0.75 | 0.732 | ff_hot | 0.619 to 0.732 |
-| cmfb_pm | at least 60 deg | 80.9 deg | ss_cold | 80.9 to 84.3 deg |
+| bw_20 | at least 100 MHz | 122.1 MHz | ss_cold, vcm 0 V | 122.1 to 184.1 MHz |
+| bw_5 | at least 100 MHz | 120.6 MHz | ss_cold, vcm 0 V | 120.6 to 186.8 MHz |
+| bw_ratio | 0.8 to 1.2 | 1.053 | ss_cold, vcm 0.2 V | 0.987 to 1.053 |
+| peak_20 | at most 1 dB | 0.07 dB | tt, vcm 0.2 V | 0.01 to 0.07 dB |
+| peak_5 | at most 1 dB | 0.09 dB | tt, vcm 0.2 V | 0.01 to 0.09 dB |
+| bw150_20, bw150_5 (stretch, not met) | at least 150 MHz | 122.8 MHz, 122.9 MHz | ss_cold | |
+| settle_20 | at most 20 ns | 9.3 ns | ss_hot, vcm 0 V | 6.2 to 9.3 ns |
+| settle_5 | at most 20 ns | 9.2 ns | ss_hot, vcm 0 V | 6.2 to 9.2 ns |
+| offset_sigma_20 | at most 2.5 mV | 1.08 mV | tt, 30 samples | |
+| offset_sigma_5 (missed, on signoff/pending) | at most 2.5 mV | 2.61 mV | tt, 30 samples | |
+| trim_27_20 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.02 to 0.19 mV |
+| trim_27_5 | at most 0.5 mV | 0.19 mV | tt, 30 samples | 0.00 to 0.19 mV |
+| trim_temp_20 | at most 2 mV | 0.22 mV | tt, 30 samples | 0.04 to 0.22 mV |
+| trim_temp_5 | at most 2 mV | 0.39 mV | tt, 30 samples | 0.02 to 0.39 mV |
+| idd | at most 2 mA | 1.31 mA | tt | |
+| damping_20, damping_5 | 0.55 to 0.75 | 0.642 | ss_cold | 0.622 to 0.642 |
+| cmfb_pm | at least 60 deg | 82.4 deg | ss_cold | 82.4 to 87.5 deg |
 | ref_pm | at least 60 deg | 81.4 deg | ff_hot | 81.4 to 84.8 deg |
-| startup | at most 10 us | 2.26 us | ss_cold | 0.95 to 2.26 us |
-| function_tt | at most 3 % | 2.23 % | tt | |
-| function | at most 10 % | 7.88 % | ff_hot, vcm 0 V | 1.13 to 7.88 % |
-| model_bw_20 | at most 10 % | 1.20 % | ss_cold | 0.25 to 1.20 % |
-| model_bw_5 | at most 10 % | 1.49 % | ss_cold | 0.34 to 1.49 % |
+| startup | at most 10 us | 2.25 us | ss_cold | 0.94 to 2.25 us |
+| function_tt | at most 3 % | 1.49 % | tt | |
+| function | at most 10 % | 5.20 % | ff_hot, vcm 0 V | 0.57 to 5.20 % |
+| model_bw_20 | at most 10 % | 0.99 % | ss_hot | 0.60 to 0.99 % |
+| model_bw_5 | at most 10 % | 1.14 % | ss_hot | 0.77 to 1.14 % |
 | logic_bench | at most 0 | 0 failed checks | RTL in Icarus | |
 | logic_reset | at most 0 | 0 unknown outputs | RTL in Icarus | |
 | flow_violations | at most 0 | 0 | routed csa_ctrl | |
 | flow_slack_slow | at least 0 ns | 0.527 ns (hold) | ss Liberty, 1.60 V, 100 C | |
 | flow_slack_fast | at least 0 ns | 0.305 ns (hold) | ff Liberty, 1.95 V, -40 C | |
-| switch_error (own row) | at most 4 mV | 0.165 mV | tt, 2 trimmed samples | 0.011 to 0.165 mV |
-| noise_out_20 (own row) | at most 4 mV rms | 3.38 mV | ss_hot | 2.54 to 3.38 mV |
-| noise_out_5 (own row) | at most 4 mV rms | 3.27 mV | ss_hot | 2.45 to 3.27 mV |
-| psrr (own row) | at least 40 dB | 57.5 dB | tt, sample 1 | 57.5 to 68.8 dB |
-| cmrr_dc (own row) | at least 50 dB | 74.3 dB | tt, sample 30 | 74.3 to 105.0 dB |
-| cmrr_10m (own row) | at least 30 dB | 58.6 dB | tt, sample 22 | 58.6 to 76.9 dB |
-| linearity (own row) | at most 1 % | 0.33 % | ss_cold, vcm 0.2 V | 0.13 to 0.33 % |
+| switch_error (own row) | at most 4 mV | 0.180 mV | tt, 2 trimmed samples | 0.161 to 0.180 mV |
+| noise_out_20 (own row) | at most 4 mV rms | 3.57 mV | ff_hot | 2.32 to 3.57 mV |
+| noise_out_5 (own row) | at most 4 mV rms | 3.46 mV | ff_hot | 2.23 to 3.46 mV |
+| psrr (own row) | at least 40 dB | 57.3 dB | tt, sample 21 | 57.3 to 63.4 dB |
+| cmrr_dc (own row) | at least 50 dB | 75.1 dB | tt, sample 30 | 75.1 to 110.0 dB |
+| cmrr_10m (own row) | at least 30 dB | 60.9 dB | tt, sample 22 | 60.9 to 78.2 dB |
+| linearity (own row) | at most 1 % | 0.50 % | ss_cold, vcm 0.2 V | 0.14 to 0.50 % |
+| track_gain (own row) | at most 0.8 | 0.427 | ss_cold | 0.398 to 0.427 |
 
-switch_error is read against the output's settled value at the same input, since the fitted line that earlier runs used carried the output's lag behind the ramp (failure note on the switch error). Referred to the input, the output noise at tt is 0.151 mV rms at 20 V/V and 0.587 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.4 nV/sqrt(Hz). The poly resistors give 1.87 mV of the 3.09 mV at the output at 20 V/V, and the noise bench fails if they give none.
+switch_error is read against the output's settled value at the same input, since the fitted line that earlier runs used carried the output's lag behind the ramp (failure note on the switch error). Referred to the input, the output noise at tt is 0.144 mV rms at 20 V/V and 0.559 mV at 5 V/V, and the spot density at 1 MHz is 11.3 nV/sqrt(Hz) and 43.4 nV/sqrt(Hz). The poly resistors give 1.80 mV of the 2.93 mV at the output at 20 V/V, and the noise bench fails if they give none.
 
-The crossing configuration holds the ac, step, tia and top rows at tt and at the ten corners that cross the locked ones. In the same run it met bw_20, bw_ratio, peak_20, peak_5, settle_20 and settle_5, and missed bw_5 (94.0 MHz at ff_rchigh_hot, vcm 0 V), damping_20 and damping_5 (0.763 at ff_rchigh_hot) and function (13.5 % at fs_hot, vcm 0 V). doc/crossings.rst gives every row's figures.
+The crossing configuration holds the ac, step, tia and top rows at tt and at the ten corners that cross the locked ones. In the same run it met every row: the least bandwidth was 123.2 MHz (bw_5 at ff_rchigh_cold, vcm 0 V), bw_ratio stayed within 0.941 to 1.176, peaking under 0.33 dB, the damping factor within 0.609 to 0.650, and the worst gain error was 9.17 % (fs_hot, vcm 0 V). doc/crossings.rst gives every row's figures.
 
 The planted faults and the rows that caught them in the same run are listed below.
 
@@ -110,7 +111,7 @@ Every analog block is an xschem leaf cell in xschem/, and spice/csa_core.spice a
 | csa_tia | cascoded nfet_01v8_lvt M_A, R_F, R_L, C_X, PMOS loads, degenerated sinks at xp and xn; drawn |
 | csa_sf | nfet_01v8_lvt followers 64/0.25 um with sinks |
 | csa_cmfb | output common-mode sense, error amplifier and the steered share of the sinks |
-| csa_bias | constant-g_m cell with start-up, and the V/R reference of the DAC |
+| csa_bias | pfet constant-g_m cell with start-up for the pair and the sinks, nfet_01v8_lvt constant-g_m cell with start-up for the transimpedance stage's loads (ibl), and the V/R reference of the DAC |
 | csa_dac | 6-bit trim DAC, the factor of 4 between the ranges applied at its output |
 | csa_ctrl | rtl/csa_ctrl.sv, synthesised onto sky130_fd_sc_hd by Yosys |
 
