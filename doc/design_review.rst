@@ -374,5 +374,5 @@ and from building it.
        sigma is 2.14 mV, and the attempts in the failure note on the
        5 V/V offset deal reach 1.82 mV at a cost to headroom, gain or
        damping. The split tails dominate through R5
-     - ``make offset100`` at 1cf40f5, and the failure note's runs
+     - ``make offset100`` at 6bfb857, and the failure note's runs
 
