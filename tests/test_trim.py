@@ -219,22 +219,18 @@ def test_wrong_temperature_fails(tmp_path):
     assert result.returncode != 0 and figures == {}
 
 
-def test_fixture_without_sign_parameter_fails(tmp_path):
+# A fixture without the sign parameter, and a servo too weak to hold
+@pytest.mark.parametrize("old, new, message", [
+    (".param rng=0 s=0 m=0\n", ".param rng=0 m=0\n", "ngspice"),
+    ("outp outn 1u\n", "outp outn 1n\n", "servo did not hold"),
+], ids=["without_sign_parameter", "servo_does_not_hold"])
+def test_broken_fixture_fails(tmp_path, old, new, message):
     broken = tmp_path / "broken.sp"
-    broken.write_text(FIXTURE.read_text().replace(".param rng=0 s=0 m=0\n", ".param rng=0 m=0\n"))
+    broken.write_text(FIXTURE.read_text().replace(old, new))
     assert broken.read_text() != FIXTURE.read_text()
     result, figures = run_trim(tmp_path, fixture=broken)
     assert result.returncode != 0 and figures == {}
-    assert "ngspice" in result.stderr
-
-
-def test_servo_that_does_not_hold_fails(tmp_path):
-    weak = tmp_path / "weak.sp"
-    weak.write_text(FIXTURE.read_text().replace("outp outn 1u\n", "outp outn 1n\n"))
-    assert weak.read_text() != FIXTURE.read_text()
-    result, figures = run_trim(tmp_path, fixture=weak)
-    assert result.returncode != 0 and figures == {}
-    assert "servo did not hold" in result.stderr
+    assert message in result.stderr
 
 
 def test_mismatch_draw_held_across_runs(tmp_path):
